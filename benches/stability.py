@@ -1,0 +1,90 @@
+#!/usr/bin/env python3
+"""Stability bench: Tian's probe in each loop wire of Humshunt, one ngspice run a case.
+
+Each case is its own small deck, because one operating point over every case at once does not
+converge in ngspice. The LDO loop is probed in M1's drain lead (d1) and in A1's feedback lead (fb),
+the shunt loop at M4's gate (gs), and the lift and pull segments in their own wires while active.
+"""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from loopgain import MeasureError, phase_margin, probe_loop  # noqa: E402
+
+# name, instance line, steps that walk the operating point into the case, probes (loop, instance, wire)
+CASES = [
+    ("single_0ma", "xcase vout app_single iload=0", [],
+     [("ldo", "xcase.xdut", "d1"), ("ldo", "xcase.xdut", "fb"), ("shunt", "xcase.xdut", "gs")]),
+    ("single_2ma", "xcase vout app_single iload=2m", [],
+     [("ldo", "xcase.xdut", "d1"), ("ldo", "xcase.xdut", "fb"), ("shunt", "xcase.xdut", "gs")]),
+    ("pair_0ma", "xcase vouta voutb app_pair iload=0", [],
+     [("ldo", "xcase.xa", "d1"), ("ldo", "xcase.xb", "d1"), ("shunt", "xcase.xa", "gs"), ("shunt", "xcase.xb", "gs")]),
+    ("pair_2ma", "xcase vouta voutb app_pair iload=2m", [],
+     [("ldo", "xcase.xa", "d1"), ("ldo", "xcase.xb", "d1"), ("shunt", "xcase.xa", "gs"), ("shunt", "xcase.xb", "gs")]),
+    ("ldo_mode_0ma", "xcase vout app_ldo iload=0", [],
+     [("ldo", "xcase.xdut", "d1"), ("ldo", "xcase.xdut", "fb")]),
+    ("ldo_mode_2ma", "xcase vout app_ldo iload=2m", [],
+     [("ldo", "xcase.xdut", "d1"), ("ldo", "xcase.xdut", "fb")]),
+    # 3 mA in against a 4 mA load: M4 off, the lift holds M1 on the line
+    ("lift_overload", "xcase vout app_single iin=3m iload=0",
+     ["alter @g.xcase.gload[gain]=1.1e-3", "op", "alter @g.xcase.gload[gain]=2.2e-3"],
+     [("shunt", "xcase.xdut", "lift")]),
+    # no reference: M4 fully on, the pull opens M1
+    ("pull_no_reference", "xcase vout app_single iin=3m iload=0",
+     ["alter @v.xcase.vref[dc]=0.45", "op", "alter @v.xcase.vref[dc]=0"],
+     [("shunt", "xcase.xdut", "pull")]),
+]
+
+
+def deck(case, root, header, netlist):
+    name, instance, steps, probes = case
+    lines = [f"stability case {name}", f".include {header}", f".include {netlist}",
+             f".include {root}/benches/stability.sp", instance, ".control", "op", *steps, "op",
+             "set wr_singlescale", "set wr_vecnames"]
+    for index, (_, dut, wire) in enumerate(probes):
+        vectors = f"v({dut}.{wire}) i(v.{dut}.vprobe_{wire})"
+        for kind in ("v", "i"):
+            source = f"@{kind}.{dut}.{kind}probe_{wire}[acmag]"
+            lines += [f"alter {source}=1", "ac dec 40 1k 100meg",
+                      f"wrdata {name}_{index}_{kind}.dat {vectors}", f"alter {source}=0"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as missing:
+        print(f"error: {missing} is not set; run this bench through signoff", file=sys.stderr)
+        return 2
+    root = Path(__file__).resolve().parent.parent
+    figures = []
+    for case in CASES:
+        name, _, _, probes = case
+        path = folder / f"stability_{name}.sp"
+        path.write_text(deck(case, root, header, netlist))
+        run = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+        (folder / f"stability_{name}.log").write_text(run.stdout + run.stderr)
+        if run.returncode != 0 or "Error" in run.stdout + run.stderr:
+            print(f"error: ngspice failed on case {name}; see stability_{name}.log", file=sys.stderr)
+            return 1
+        for index, (loop, dut, wire) in enumerate(probes):
+            try:
+                freq, gain = probe_loop(folder, f"{name}_{index}", dut, wire)
+                crossover, margin = phase_margin(freq, gain)
+            except MeasureError as error:
+                print(f"error: case {name}, probe {wire} of {dut}: {error}", file=sys.stderr)
+                return 1
+            print(f"# {name:18s} {loop:5s} {wire:4s} in {dut:10s} crossover {crossover / 1e6:6.2f} MHz, margin {margin:5.1f} deg")
+            figures.append((loop, margin))
+    for loop, margin in figures:
+        print(f"pm_{loop}_deg = {margin:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

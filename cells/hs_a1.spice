@@ -1,0 +1,33 @@
+* A1: two-stage Miller error amplifier of the LDO loop, with its divider and Miller capacitor
+.subckt hs_a1 vin vss ib vref fbin fb vout gp
+
+* bias from hs_bias, 5 uA
+XMbias ib ib vin vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.3 as=2.3 pd=16.6 ps=16.6  $ diode for the 5 uA reference
+XMtail tail ib vin vin sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=4.6 as=4.6 pd=32.6 ps=32.6  $ 10 uA tail, l=4 against impact ionisation at 5 V
+
+* first stage, PMOS pair into diode loads
+XMinref na vref tail tail sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6  $ wide for gm near weak inversion
+XMinfb nb fbin tail tail sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6  $ matched to the vref side
+XMloada na na vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.6 as=0.6 pd=4.6 ps=4.6  $ diode load, pole well above 20 MHz
+XMloadb nb nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.6 as=0.6 pd=4.6 ps=4.6  $ diode load, pole well above 20 MHz
+
+* second stage, drive bounded to 3 times the tail both ways
+XMdown gp nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1 ad=1.7 as=1.7 pd=12.6 ps=12.6  $ pulls gp down, mirror 3 of nb
+XMturn nc na vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1 ad=1.7 as=1.7 pd=12.6 ps=12.6  $ mirror 3 of na
+XMturnp nc nc vin vin sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6  $ turns the vref side round to vin
+XMup gp nc vin vin sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6  $ pulls gp up, matched to the turn-round diode
+
+* divider R1 = R2, vout = 2 vref
+XR1 vout fb vss sky130_fd_pr__res_high_po w=1 l=270  $ 88 kohm, 10 uA at 1.8 V
+XR2 fb vss vss sky130_fd_pr__res_high_po w=1 l=270  $ equal to R1
+
+* Miller capacitor, the only one in the loop
+XCm vout gp sky130_fd_pr__cap_mim_m3_1 w=70 l=70  $ 9.8 pF, splits the gp and vout poles
+
+* estimated wire loads
+Cw_tail tail vss 5f
+Cw_na na vss 5f
+Cw_nb nb vss 5f
+Cw_nc nc vss 5f
+Cw_fb fb vss 10f
+.ends hs_a1

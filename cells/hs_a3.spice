@@ -1,0 +1,116 @@
+* A3: shunt-loop amplifier with split-range outputs to M4 (gs) and to the pass gate (lift, pull)
+.subckt hs_a3 vin vss ib S R ldo_en vout lift pull gs
+
+* bias from hs_bias, 5 uA, 0.5 uA for each um of an l=4 mirror
+XMbias ib ib vin vin sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ diode for the 5 uA reference; l=4 on its mirrors keeps impact ionisation out of them at 5 V
+
+* mode pin, weak pull-down, LDO mode only within about |Vtp| of vin
+XMpulldown1 ldo_en vin pdmid vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.3 as=0.3 pd=2.6 ps=2.6  $ two 20 um devices in series, a few uA
+XMpulldown2 pdmid vin vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=20 ad=0.3 as=0.3 pd=2.6 ps=2.6  $ holds an open pin low from power-up
+XMdetect shunt ldo_en vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.6 as=0.6 pd=4.6 ps=4.6  $ on unless ldo_en is near vin
+XMdetsink shunt nref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 ad=0.3 as=0.3 pd=2.6 ps=2.6  $ 1 uA, loses to the detector
+XMinvp ldo shunt vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.3 as=0.3 pd=2.6 ps=2.6  $ ldo = not shunt
+XMinvn ldo shunt vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.3 as=0.3 pd=2.6 ps=2.6  $ ldo = not shunt
+
+* switched bias, off in LDO mode; the switch sits low, so it keeps its drive at the Vin floor
+XMref nref ib vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 2 uA, runs in both modes
+XMrefdiode nref nref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.3 as=0.3 pd=2.6 ps=2.6  $ 2 uA diode
+XMswitchsink nswitch nref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=2 ad=0.8 as=0.8 pd=5.6 ps=5.6  $ 5 uA
+XMswitch pbs shunt nswitch vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6 pd=4.6 ps=4.6  $ open in LDO mode
+XMswitchdiode pbs pbs vin vin sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 0.5 uA for each um of the switched sources at l=4
+XMoff pbs shunt vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6 pd=4.6 ps=4.6  $ holds every switched source off in LDO mode
+
+* NMOS bias line for the switched group
+XMsinkbias nsink pbs vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 2 uA
+XMsinkdiode nsink nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.3 as=0.3 pd=2.6 ps=2.6  $ 2 uA diode, 2 uA for each um of its mirrors
+
+* input pair, S against R, native so it keeps working while vin sags to 1.5 V with S pulled up
+XMtailS tS nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.2 as=1.2 pd=8.6 ps=8.6  $ 8 uA
+XMtailR tR nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.2 as=1.2 pd=8.6 ps=8.6  $ 8 uA
+XRdeg tS tR vss sky130_fd_pr__res_high_po w=1 l=75  $ 25 kohm, Gm about 30 uS sets the shunt crossover
+XMinS fS S tS vss sky130_fd_pr__nfet_05v0_nvt w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6  $ native, Vgs near 0.2 V leaves the tail its headroom
+XMinR fR R tR vss sky130_fd_pr__nfet_05v0_nvt w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6  $ matched to the S side
+
+* S tied to R, keeps the pole at S above 8 MHz
+XRS S R vss sky130_fd_pr__res_high_po w=1 l=75  $ 25 kohm; a stiffer S keeps the equaliser from ringing in the shunt loop
+
+* folded cascode, output on the S side
+XMsrcS fS pbs vin vin sky130_fd_pr__pfet_g5v0d10v5 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ 16 uA, slews gs at 1.6 V/us
+XMsrcR fR pbs vin vin sky130_fd_pr__pfet_g5v0d10v5 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ 16 uA
+XMcascbias pcasc nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.3 as=0.3 pd=2.6 ps=2.6  $ 2 uA
+XMcascdiode pcasc pcasc vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.3 as=0.3 pd=2.6 ps=2.6  $ Vov near 0.4 V leaves 0.25 V on the sources
+XMcascS gs pcasc fS vin sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 ad=4.6 as=4.6 pd=32.6 ps=32.6  $ output cascode
+XMcascR oR pcasc fR vin sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 ad=4.6 as=4.6 pd=32.6 ps=32.6  $ diode-side cascode
+XMbotR oR oR vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.2 as=1.2 pd=8.6 ps=8.6  $ 8 uA mirror diode
+XMbotS gs oR vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.2 as=1.2 pd=8.6 ps=8.6  $ matched to the diode
+
+* integrator at gs with a zero
+XRzero gs gzero vss sky130_fd_pr__res_high_po w=1 l=36  $ 12 kohm, zero near 1.4 MHz gives the lift loop its margin
+XCgs gzero vss sky130_fd_pr__cap_mim_m3_1 w=49 l=49  $ 4.8 pF, shunt crossover near 1 MHz and 2 V/us of slew at ss cold
+
+* lift: M4 off and the current above the line; a pair on S against R takes the replica's source away
+* below the line, so a gate still low at power-up does not hold M1 off
+XMliftsrc liftsource pbs vin vin sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ 10 uA
+XMliftcasc lx pcasc liftsource vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.3 as=2.3 pd=16.6 ps=16.6  $ holds liftsource high, so the native veto can never run backwards from lx
+XMvetotail vetotail nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.5 as=1.5 pd=10.6 ps=10.6  $ 10 uA
+XMvetobelow liftsource R vetotail vss sky130_fd_pr__nfet_05v0_nvt w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6  $ takes the source away while the current is below the line
+XMvetoabove vin S vetotail vss sky130_fd_pr__nfet_05v0_nvt w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6  $ matched to the R side
+XMliftrep lx gs vss vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=0.6 nf=8 ad=23.2 as=23.2 pd=176 ps=176  $ M4 over 2.5, takes the 5 uA at the line while M4 carries over 12 uA
+XMliftdiode lx lx vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6  $ carries what the replica cannot
+XMliftmirror ly lx vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.3 as=2.3 pd=16.6 ps=16.6  $ times 2
+XMliftturn ly ly vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6  $ turn-round diode
+XMlift lift ly vin vin sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 ad=4.6 as=4.6 pd=32.6 ps=32.6  $ times 4, 80 uA, over twice the pull-down A1 can give
+
+* floor on gs just under M4's threshold, so M4 takes over within 0.1 V when lift lets go
+XMfloorsrc vclamp pbs vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1 uA
+XMfloorshift vclamp vclamp vfloor vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1 ad=1.7 as=1.7 pd=12.6 ps=12.6  $ 24 times the clamp density, so the floor sits just below the replica level
+XMfloorrep vfloor vfloor vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.6 nf=2 ad=5.8 as=5.8 pd=44 ps=44  $ M4 over 10 at 1 uA, floor where M4 carries 10 uA
+XMclamp vin vclamp gs vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.6 as=0.6 pd=4.6 ps=4.6  $ holds A3 at a gate where M4 carries about 1 uA
+
+* pull: M4 fully on (past the gate M4 needs for 5 mA, or in triode) and the current below the line
+XMpullrefsrc pullref pbs vin vin sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 5 uA
+XMpullref pullref pullref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=3 ad=0.15 as=0.15 pd=1.6 ps=1.6  $ M4 over 2000, the gate M4 needs for 10 mA, clear of 4 mA at ss cold
+XMpulltail pulltail nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=2 ad=0.8 as=0.8 pd=5.6 ps=5.6  $ 5 uA bounds the pull
+XMpullon py gs pulltail vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6  $ takes the tail once gs passes the reference
+XMpulloff vin pullref pulltail vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6  $ matched to the gs side
+XMdropsrc dropref pbs vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1 uA into vout
+XMdropref dropref dropref vout vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.3 as=0.3 pd=2.6 ps=2.6  $ one Vgs above vout
+XMdroptail droptail nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=2 ad=0.8 as=0.8 pd=5.6 ps=5.6  $ 5 uA bounds this part of the pull
+XMdropon py gs droptail vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6  $ M4 in triode: gs over vout by a Vgs, as with no reference
+XMdropoff vin dropref droptail vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6  $ matched to the gs side
+XMpulldiode py py vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.6 as=0.6 pd=4.6 ps=4.6  $ carries what the detector cannot
+XMpullmirror pz py vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6  $ times 2
+XMpullturn pz pz vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.6 as=0.6 pd=4.6 ps=4.6  $ turn-round diode
+XMpull pull pz vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.3 as=2.3 pd=16.6 ps=16.6  $ times 4, 40 uA beats A1's 30 uA pull-up
+
+* M4 bleed in LDO mode
+XMbleedsrc bleed ib vin vin sky130_fd_pr__pfet_g5v0d10v5 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 3 uA
+XMbleedrep bleed bleed vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.6 ad=0.6 as=0.6 pd=4.6 ps=4.6  $ M4 over 100, 0.3 mA in M4
+XMbleedsw gs ldo bleed vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6 pd=4.6 ps=4.6  $ closed in LDO mode only
+
+* estimated wire loads
+Cw_tS tS vss 5f
+Cw_tR tR vss 5f
+Cw_fS fS vss 5f
+Cw_nsink nsink vss 5f
+Cw_pcasc pcasc vss 5f
+Cw_fR fR vss 5f
+Cw_oR oR vss 5f
+Cw_lx lx vss 5f
+Cw_vetotail vetotail vss 5f
+Cw_liftsource liftsource vss 5f
+Cw_ly ly vss 5f
+Cw_py py vss 5f
+Cw_pz pz vss 5f
+Cw_pullref pullref vss 5f
+Cw_pulltail pulltail vss 5f
+Cw_dropref dropref vss 5f
+Cw_droptail droptail vss 5f
+Cw_shunt shunt vss 5f
+Cw_ldo ldo vss 5f
+Cw_pbs pbs vss 5f
+Cw_nref nref vss 5f
+Cw_nswitch nswitch vss 5f
+Cw_vclamp vclamp vss 5f
+Cw_vfloor vfloor vss 5f
+.ends hs_a3

@@ -1,0 +1,38 @@
+* Drain equaliser: drives Mq's gate so that M5's drain follows M1's
+.subckt hs_sense vin vss ib d1 d5 eq
+
+* bias from the 5 uA sink
+XMref pbias pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 w=56 l=18 nf=4 ad=16.24 as=16.24 pd=112.58 ps=112.58  $ four fold units, Vov 0.3 V keeps the fold offset low
+XRcasc pbias ib vss sky130_fd_pr__res_high_po w=0.35 l=53  $ 50 kohm, cascode gate 0.25 V below pbias
+XMfeed nbias pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 w=6 l=18 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 0.55 uA for the nmos bias
+XMnbias nbias nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ tail reference
+XMtail tail nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 2 uA, still saturated at d1 = 1.2 V, ss cold
+
+* d1 through a 400 kHz low-pass: d5 must not chase fast swings of vout, or the charge that moves
+* d5 enters the S current at the shunt loop's crossover (seen as a resonance in the lift loop)
+XRfilter d1 d1f vss sky130_fd_pr__res_high_po w=1 l=615  $ 200 kohm
+XCfilter d1f vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ 2 pF
+
+* input pair, d5 on the mirror side
+XMinl foldl d5 tail vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ weak inversion, 0.65 mV sigma, larger costs phase margin
+XMinr foldr d1f tail vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ matched to XMinl
+
+* folded cascode
+XMfoldl foldl pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 w=18 l=18 ad=5.22 as=5.22 pd=36.58 ps=36.58  $ 1.6 uA, Vov 0.3 V halves its offset weight
+XMfoldr foldr pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 w=18 l=18 ad=5.22 as=5.22 pd=36.58 ps=36.58  $ matched to XMfoldl
+XMcascl mirror ib foldl vin sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 0.6 uA in weak inversion
+XMcascr eq ib foldr vin sky130_fd_pr__pfet_g5v0d10v5 w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ eq reaches vin - 0.3 V
+XMmirl mirror mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ Vov 0.33 V, small gate keeps its pole at 8 MHz
+XMmirr eq mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=12 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ matched to XMmirl
+
+* Miller capacitor across Mq, top plate on d5
+XCc d5 eq sky130_fd_pr__cap_mim_m3_1 w=23 l=23  $ 1.06 pF, crossover 1.9 to 3.2 MHz
+
+* estimated wire loads
+Cw_pbias pbias vss 10f
+Cw_nbias nbias vss 3f
+Cw_tail tail vss 5f
+Cw_foldl foldl vss 5f
+Cw_foldr foldr vss 5f
+Cw_mirror mirror vss 3f
+.ends hs_sense

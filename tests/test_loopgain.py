@@ -1,0 +1,99 @@
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+from loopgain import MeasureError, crossings, phase_margin, probe_loop, read_wrdata  # noqa: E402
+
+
+def known_loop(freq):
+    s = 2j * np.pi * np.asarray(freq)
+    return 10.0 / ((1 + s / (2 * np.pi * 159.155e3)) * (1 + s / (2 * np.pi * 1e6)))
+
+
+@pytest.fixture(scope="module")
+def known_runs(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("known")
+    shutil.copy(ROOT / "tests" / "cases" / "known_loop.sp", folder)
+    run = subprocess.run(["ngspice", "-b", "known_loop.sp"], cwd=folder, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    return folder
+
+
+def test_known_loop_matches_its_transfer_function(known_runs):
+    freq, loop = probe_loop(known_runs, "known", "xk", "c")
+    assert np.allclose(loop, known_loop(freq), rtol=2e-3)
+
+
+def test_known_loop_margin(known_runs):
+    freq, loop = probe_loop(known_runs, "known", "xk", "c")
+    dense = np.logspace(3, 8, 200001)
+    expected = known_loop(dense)
+    at = np.argmin(np.abs(np.abs(expected) - 1.0))
+    crossover, margin = phase_margin(freq, loop)
+    assert crossover == pytest.approx(dense[at], rel=0.01)
+    assert margin == pytest.approx(180.0 + np.degrees(np.angle(expected[at])), abs=0.5)
+    # 1.07 MHz and 51.4 degrees; twice the gain would give 1.65 MHz and 36.8 degrees
+    assert 49.0 < margin < 54.0
+
+
+def test_positive_feedback_reads_as_no_margin():
+    freq = np.logspace(3, 8, 400)
+    crossover, margin = phase_margin(freq, -known_loop(freq))
+    assert margin == pytest.approx(51.4 - 180.0, abs=1.0)
+
+
+def two_crossings(freq, first_margin, second_margin):
+    # |T| falls through 1 at 1 MHz, comes back above it and falls again at 10 MHz
+    magnitude = np.where(freq < 1e6, 2.0, np.where(freq < 3e6, 0.5, np.where(freq < 10e6, 2.0, 0.5)))
+    phase = np.where(freq < 3e6, first_margin - 180.0, second_margin - 180.0)
+    return magnitude * np.exp(1j * np.radians(phase))
+
+
+@pytest.mark.parametrize("first, second", [(60.0, 30.0), (30.0, 60.0)])
+def test_worst_crossing_is_taken_in_both_orders(first, second):
+    freq = np.logspace(5, 8, 301)
+    crossover, margin = phase_margin(freq, two_crossings(freq, first, second))
+    assert margin == pytest.approx(30.0, abs=1e-6)
+    assert crossover == pytest.approx(1e6 if first < second else 1e7, rel=0.05)
+    assert len(crossings(freq, two_crossings(freq, first, second))) == 2
+
+
+def test_no_crossing_fails():
+    freq = np.logspace(3, 8, 100)
+    with pytest.raises(MeasureError):
+        phase_margin(freq, 0.5 * known_loop(freq) / 10.0)
+
+
+def test_missing_run_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        probe_loop(tmp_path, "known", "xk", "c")
+
+
+def test_garbled_run_fails(tmp_path):
+    (tmp_path / "bad_v.dat").write_text(" frequency v(xk.c) v(xk.c)\n 1e3 0.5\n 1e4 zero 1\n 1e5 1 1\n")
+    with pytest.raises(MeasureError):
+        read_wrdata(tmp_path / "bad_v.dat")
+
+
+def test_runs_on_different_frequencies_fail(known_runs, tmp_path):
+    for kind in ("v", "i"):
+        shutil.copy(known_runs / f"known_{kind}.dat", tmp_path / f"shifted_{kind}.dat")
+    lines = (tmp_path / "shifted_i.dat").read_text().splitlines()
+    first = lines[1].split()
+    first[0] = "1.1e3"
+    lines[1] = " ".join(first)
+    (tmp_path / "shifted_i.dat").write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError):
+        probe_loop(tmp_path, "shifted", "xk", "c")
+
+
+def test_bench_outside_signoff_fails():
+    run = subprocess.run([sys.executable, str(ROOT / "benches" / "stability.py")], capture_output=True, text=True,
+                         env={"PATH": "/usr/bin:/bin"})
+    assert run.returncode != 0
