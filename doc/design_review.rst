@@ -1,0 +1,137 @@
+Humshunt design review
+======================
+
+The plan was reviewed before design work by readers who had only the requirements and the plan. Each finding
+below came with a failing case worked by hand, and the plan was changed before the first circuit. The last
+column gives the result of this landing: every figure is from the schematic at the five corners of the
+specification (``signoff run signoff/humshunt.toml``), unless it says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 26 14 16
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Result
+   * - DR1
+     - blocking
+     - A Miller capacitor across A1's second stage plus one from vout to gp leaves two integrators, so no
+       sizing gives 45 degrees.
+     - Cm from vout to gp is A1's only Miller capacitor; A1's first stage has diode loads.
+     - stability_ldo
+     - Met, 71.4 deg worst (ff_hot)
+   * - DR2
+     - serious
+     - An LDO probe in the A1-to-gp wire also cuts the shunt loop.
+     - M1's drain comes out of hs_core as d1 and is probed there; the shunt loop is probed at gs.
+     - stability bench; ``tests/test_stability_wiring.py``
+     - Met; the wiring test passes
+   * - DR3
+     - serious
+     - M1 sized for headroom alone runs in triode at the Vin floor, gm1 far below 15 mS.
+     - M1 is 400 fingers of 5 um at L = 1.2 um, Vdsat near 0.3 V at 2.5 mA.
+     - stability_ldo, output and ohmic at ff_hot
+     - Met at ff_hot
+   * - DR4
+     - serious
+     - LDO mode with no load leaves M1 at 60 uA, so the output pole falls under the crossover.
+     - M4 bleeds about 0.3 mA in LDO mode through a replica of M4.
+     - stability_ldo, LDO mode at 0 and 2 mA
+     - Met, 71.4 deg worst (LDO mode, 0 mA, fb probe, ff_hot); 75.6 deg at the d1 probe
+   * - DR5
+     - serious
+     - A drain-tracking error of 20 mV with M1 in triode moves k by 3.4 %.
+     - M1 saturated; hs_sense holds M5's drain at M1's within 5 mV.
+     - ohmic at ff_cold and ff_hot; equaliser_tracking (own row)
+     - Met, 0.35 mV worst; the core ratio bench waits for the drawn core
+   * - DR6
+     - serious
+     - Two M5 units against 200 M1 units gives k = 100.
+     - k = 200 by count: 400 and 2 fingers of one size.
+     - ohmic
+     - Met, 649 to 944 ohm
+   * - DR7
+     - blocking
+     - The vin node adds an integrator, and a high-impedance S adds a pole near the shunt crossover.
+     - S tied to R through R_S (25 kohm in this landing); shunt crossover near 1 MHz.
+     - stability_shunt, single and pair
+     - Met, 85.2 deg worst
+   * - DR8
+     - serious
+     - M1:M5 mismatch at L = 0.5 um puts the split near 55 % at 3 sigma.
+     - L = 1.2 um; M6 and M7 of 300 um2 each; Rin centred near 780 ohm.
+     - sharing_split with 8 seeded samples
+     - Met, 53.0 % worst at tt; the 100-sample run outside CI is not written yet
+   * - DR9
+     - blocking
+     - A late or absent reference closes M1 and Vin runs to the source's compliance.
+     - A3's pull segment opens M1 through a bounded sink when M4 is fully on.
+     - startup: vin_peak_v with vref 10 us late
+     - Met, 4.04 V worst over all start-up cases
+   * - DR10
+     - serious
+     - A1 sinking 0.9 mA from gp at start-up either wins over the clamp or leaves the ohmic line.
+     - A1's drive is bounded to 30 uA both ways; lift and pull are probed in their own wires.
+     - stability_shunt (lift, pull); sharing_ramp
+     - Lift and pull met (85 deg and more); sharing_ramp missed, 4.15 mA, pending
+   * - DR11
+     - serious
+     - An open ldo_en with a pull-up reads LDO mode during a fast Vin ramp.
+     - Weak pull-down; LDO mode only within about abs(Vtp) of vin.
+     - startup: vin_peak_v with ldo_en open
+     - Met
+   * - DR12
+     - serious
+     - At 2.5 mA and ff_hot the load step is drawn from C_src and undershoots 150 to 280 mV.
+     - M1 with drive in hand, shunt crossover near 1 MHz.
+     - loadstep at 2.5 mA
+     - Met, 33.4 mV worst; the fast-N slow-P crossing outside CI is not run yet
+   * - DR13
+     - minor
+     - R3's temperature coefficient uses half the Rin window.
+     - None: R3 is res_high_po, and ngspice drops res_xhigh_po's coefficient.
+     - ohmic at ss_hot and ff_cold
+     - Met, 944 ohm at ss_hot and 649 ohm at ff_cold
+   * - DR14
+     - minor
+     - 100 kohm across C_src lowers the measured Rin.
+     - Iin measured at the pin; source resistance 1 Mohm.
+     - ohmic
+     - Built so
+   * - DR15
+     - serious
+     - At ss_cold abs(Vtp) is 1.2 V, so a PMOS cascode from a 1.2 V output cannot hold M5's drain.
+     - An NMOS pass device Mq driven from vin; S sits near Vgs6. Mq is native, because an enhancement device
+       would need eq above vin at the Vin floor with a 1.8 V output.
+     - sharing at ss_cold
+     - sharing is judged at tt with mismatch; the 1.2 V instance regulates at every corner in the stability bench
+
+Cases from a second reading of the plan
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 14 16
+
+   * - ID
+     - Case
+     - Fix
+     - Covered by
+     - Result
+   * - R1
+     - A reference that steps up while the pull holds M4 fully on sends over 10 mA through M1, Vin collapses,
+       A3's input pair loses its headroom and nothing turns M4 off; only the Vin peak was printed.
+     - A3's input pair is native NMOS, so it keeps working with S pulled up and Vin near 1.5 V; the lift is
+       vetoed only while the current is below the line; the late-reference start-up prints settle_us and the
+       final Vout, held by a row of our own.
+     - startup_late_reference, startup_settle
+     - Met, Vout 1.7995 to 1.8018 V, settled 1.1 us after the reference
+   * - R2
+     - The probe in d1 also opens Cm's inner loop and overstates the LDO margin.
+     - A1's own path is probed in its feedback lead (fb) with Cm in place, printed under pm_ldo_deg.
+     - stability_ldo
+     - Met; the fb probe reads 4 to 13 deg under the d1 probe in every case, and its worst, 71.4 deg (LDO mode,
+       0 mA, ff_hot), is the row's worst
