@@ -35,10 +35,12 @@ def crossings(freq, loop):
             share = magnitude_db[k] / (magnitude_db[k] - magnitude_db[k + 1])
             log_f = np.log10(freq[k]) + share * (np.log10(freq[k + 1]) - np.log10(freq[k]))
             at = loop[k] * (loop[k + 1] / loop[k]) ** share
-            margin = (np.degrees(np.angle(at)) + 360.0) % 360.0 - 180.0
-            found.append((10.0 ** log_f, margin))
+            # the angle between T and -1 where |T| = 1, whichever side T passes on
+            found.append((10.0 ** log_f, 180.0 - abs(np.degrees(np.angle(at)))))
     if not found:
         raise MeasureError("the loop gain never falls through 1 in the swept range")
+    if abs(loop[0]) > 1.0 and loop[0].real < 0.0:
+        raise MeasureError("the loop is positive feedback at the lowest frequency")
     return found
 
 

@@ -5,6 +5,12 @@
 XMbias ib ib vin vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.3 as=2.3 pd=16.6 ps=16.6  $ diode for the 5 uA reference
 XMtail tail ib vin vin sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=4.6 as=4.6 pd=32.6 ps=32.6  $ 10 uA tail, l=4 against impact ionisation at 5 V
 
+* soft start: a second reference device whose gate ramps at 0.2 V/us from power-up; the lower of the
+* two gates wins, so vout follows the ramp instead of overshooting while M1 charges 100 pF
+XMsoftsrc soft ib vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1.6 l=4 ad=0.5 as=0.5 pd=3.8 ps=3.8  $ 1 uA
+XCsoft soft vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ 5 pF, 0.9 V in 4.5 us
+XMinsoft na soft tail tail sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6  $ matched to the vref device
+
 * first stage, PMOS pair into diode loads
 XMinref na vref tail tail sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6  $ wide for gm near weak inversion
 XMinfb nb fbin tail tail sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6  $ matched to the vref side
@@ -30,4 +36,5 @@ Cw_na na vss 5f
 Cw_nb nb vss 5f
 Cw_nc nc vss 5f
 Cw_fb fb vss 10f
+Cw_soft soft vss 5f
 .ends hs_a1

@@ -35,7 +35,7 @@ XMinR fR R tR vss sky130_fd_pr__nfet_05v0_nvt w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=
 XRS S R vss sky130_fd_pr__res_high_po w=1 l=75  $ 25 kohm; a stiffer S keeps the equaliser from ringing in the shunt loop
 
 * folded cascode, output on the S side
-XMsrcS fS pbs vin vin sky130_fd_pr__pfet_g5v0d10v5 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ 16 uA, slews gs at 1.6 V/us
+XMsrcS fS pbs vin vin sky130_fd_pr__pfet_g5v0d10v5 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ 16 uA, sets the slew of gs
 XMsrcR fR pbs vin vin sky130_fd_pr__pfet_g5v0d10v5 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ 16 uA
 XMcascbias pcasc nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.3 as=0.3 pd=2.6 ps=2.6  $ 2 uA
 XMcascdiode pcasc pcasc vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.3 as=0.3 pd=2.6 ps=2.6  $ Vov near 0.4 V leaves 0.25 V on the sources
@@ -45,8 +45,8 @@ XMbotR oR oR vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.2 as=1.2 pd=8.6 p
 XMbotS gs oR vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.2 as=1.2 pd=8.6 ps=8.6  $ matched to the diode
 
 * integrator at gs with a zero
-XRzero gs gzero vss sky130_fd_pr__res_high_po w=1 l=36  $ 12 kohm, zero near 1.4 MHz gives the lift loop its margin
-XCgs gzero vss sky130_fd_pr__cap_mim_m3_1 w=49 l=49  $ 4.8 pF, shunt crossover near 1 MHz and 2 V/us of slew at ss cold
+XRzero gs gzero vss sky130_fd_pr__res_high_po w=1 l=36  $ 12 kohm, zero near 5.5 MHz; at no load the loop crosses on this plateau near 5 MHz
+XCgs gzero vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35  $ 2.4 pF: shunt crossover 1.4 MHz at 2 mA load, and 4 V/us of slew at ss cold for start-up
 
 * lift: M4 off and the current above the line; a pair on S against R takes the replica's source away
 * below the line, so a gate still low at power-up does not hold M1 off
@@ -65,9 +65,9 @@ XMlift lift ly vin vin sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 ad=4.6 as=4.6 pd=32
 XMfloorsrc vclamp pbs vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 1 uA
 XMfloorshift vclamp vclamp vfloor vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1 ad=1.7 as=1.7 pd=12.6 ps=12.6  $ 24 times the clamp density, so the floor sits just below the replica level
 XMfloorrep vfloor vfloor vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.6 nf=2 ad=5.8 as=5.8 pd=44 ps=44  $ M4 over 10 at 1 uA, floor where M4 carries 10 uA
-XMclamp vin vclamp gs vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.6 as=0.6 pd=4.6 ps=4.6  $ holds A3 at a gate where M4 carries about 1 uA
+XMclamp vin vclamp gs vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.6 as=0.6 pd=4.6 ps=4.6  $ holds A3 at a gate where M4 carries a few uA
 
-* pull: M4 fully on (past the gate M4 needs for 5 mA, or in triode) and the current below the line
+* pull: M4 fully on (past the gate M4 needs for 10 mA, or in triode) and the current below the line
 XMpullrefsrc pullref pbs vin vin sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ 5 uA
 XMpullref pullref pullref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=3 ad=0.15 as=0.15 pd=1.6 ps=1.6  $ M4 over 2000, the gate M4 needs for 10 mA, clear of 4 mA at ss cold
 XMpulltail pulltail nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=2 ad=0.8 as=0.8 pd=5.6 ps=5.6  $ 5 uA bounds the pull

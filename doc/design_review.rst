@@ -22,7 +22,7 @@ specification (``signoff run signoff/humshunt.toml``), unless it says otherwise.
        sizing gives 45 degrees.
      - Cm from vout to gp is A1's only Miller capacitor; A1's first stage has diode loads.
      - stability_ldo
-     - Met, 71.4 deg worst (ff_hot)
+     - Met, 71.2 deg worst (ff_hot)
    * - DR2
      - serious
      - An LDO probe in the A1-to-gp wire also cuts the shunt loop.
@@ -40,7 +40,7 @@ specification (``signoff run signoff/humshunt.toml``), unless it says otherwise.
      - LDO mode with no load leaves M1 at 60 uA, so the output pole falls under the crossover.
      - M4 bleeds about 0.3 mA in LDO mode through a replica of M4.
      - stability_ldo, LDO mode at 0 and 2 mA
-     - Met, 71.4 deg worst (LDO mode, 0 mA, fb probe, ff_hot); 75.6 deg at the d1 probe
+     - Met, 71.2 deg worst (LDO mode, 0 mA, fb probe, ff_hot); 75.6 deg at the d1 probe
    * - DR5
      - serious
      - A drain-tracking error of 20 mV with M1 in triode moves k by 3.4 %.
@@ -56,27 +56,28 @@ specification (``signoff run signoff/humshunt.toml``), unless it says otherwise.
    * - DR7
      - blocking
      - The vin node adds an integrator, and a high-impedance S adds a pole near the shunt crossover.
-     - S tied to R through R_S (25 kohm in this landing); shunt crossover near 1 MHz.
+     - S tied to R through R_S (25 kohm in this landing). The shunt crossover is 1.0 to 2.1 MHz at 2 mA of load; with
+       no load the loop crosses on the plateau of A3's zero, 3.9 to 6.5 MHz.
      - stability_shunt, single and pair
-     - Met, 85.2 deg worst
+     - Met, 62.2 deg worst (no load, ff_hot)
    * - DR8
      - serious
      - M1:M5 mismatch at L = 0.5 um puts the split near 55 % at 3 sigma.
      - L = 1.2 um; M6 and M7 of 300 um2 each; Rin centred near 780 ohm.
      - sharing_split with 8 seeded samples
-     - Met, 53.0 % worst at tt; the 100-sample run outside CI is not written yet
+     - Met, 52.9 % worst at tt; the 100-sample run outside CI is not written yet
    * - DR9
      - blocking
      - A late or absent reference closes M1 and Vin runs to the source's compliance.
      - A3's pull segment opens M1 through a bounded sink when M4 is fully on.
      - startup: vin_peak_v with vref 10 us late
-     - Met, 4.04 V worst over all start-up cases
+     - Met, 3.59 V worst over all start-up cases
    * - DR10
      - serious
      - A1 sinking 0.9 mA from gp at start-up either wins over the clamp or leaves the ohmic line.
      - A1's drive is bounded to 30 uA both ways; lift and pull are probed in their own wires.
      - stability_shunt (lift, pull); sharing_ramp
-     - Lift and pull met (85 deg and more); sharing_ramp missed, 4.15 mA, pending
+     - Met: lift and pull 82.8 deg or more, sharing_ramp 3.63 mA worst
    * - DR11
      - serious
      - An open ldo_en with a pull-up reads LDO mode during a fast Vin ramp.
@@ -88,7 +89,7 @@ specification (``signoff run signoff/humshunt.toml``), unless it says otherwise.
      - At 2.5 mA and ff_hot the load step is drawn from C_src and undershoots 150 to 280 mV.
      - M1 with drive in hand, shunt crossover near 1 MHz.
      - loadstep at 2.5 mA
-     - Met, 33.4 mV worst; the fast-N slow-P crossing outside CI is not run yet
+     - Met, 29.3 mV worst; the fast-N slow-P crossing outside CI is not run yet
    * - DR13
      - minor
      - R3's temperature coefficient uses half the Rin window.
@@ -128,10 +129,10 @@ Cases from a second reading of the plan
        vetoed only while the current is below the line; the late-reference start-up prints settle_us and the
        final Vout, held by a row of our own.
      - startup_late_reference, startup_settle
-     - Met, Vout 1.7995 to 1.8018 V, settled 1.1 us after the reference
+     - Met, Vout 1.7995 to 1.8018 V over all corners
    * - R2
      - The probe in d1 also opens Cm's inner loop and overstates the LDO margin.
      - A1's own path is probed in its feedback lead (fb) with Cm in place, printed under pm_ldo_deg.
      - stability_ldo
-     - Met; the fb probe reads 4 to 13 deg under the d1 probe in every case, and its worst, 71.4 deg (LDO mode,
-       0 mA, ff_hot), is the row's worst
+     - Met; the fb probe reads 4 to 13 deg under the d1 probe in every case, and its worst (LDO mode,
+       0 mA, ff_hot), is the row's worst (71.2 deg)

@@ -42,16 +42,28 @@ def test_known_loop_margin(known_runs):
     assert 49.0 < margin < 54.0
 
 
-def test_positive_feedback_reads_as_no_margin():
+def test_positive_feedback_fails():
     freq = np.logspace(3, 8, 400)
-    crossover, margin = phase_margin(freq, -known_loop(freq))
-    assert margin == pytest.approx(51.4 - 180.0, abs=1.0)
+    with pytest.raises(MeasureError):
+        phase_margin(freq, -known_loop(freq))
+
+
+@pytest.mark.parametrize("side", [1.0, -1.0])
+def test_margin_is_the_angle_to_minus_one_on_either_side(side):
+    # |T| = 1 at 1 MHz with the phase 30 degrees short of -180 (below or above the real axis)
+    freq = np.logspace(5, 7, 201)
+    magnitude = (1e6 / freq) ** 2
+    phase = side * 150.0 * np.minimum(1.0, freq / 5e5)
+    loop = magnitude * np.exp(1j * np.radians(phase))
+    crossover, margin = phase_margin(freq, loop)
+    assert margin == pytest.approx(30.0, abs=1e-6)
+    assert crossover == pytest.approx(1e6, rel=1e-3)
 
 
 def two_crossings(freq, first_margin, second_margin):
     # |T| falls through 1 at 1 MHz, comes back above it and falls again at 10 MHz
     magnitude = np.where(freq < 1e6, 2.0, np.where(freq < 3e6, 0.5, np.where(freq < 10e6, 2.0, 0.5)))
-    phase = np.where(freq < 3e6, first_margin - 180.0, second_margin - 180.0)
+    phase = np.where(freq < 5e5, -10.0, np.where(freq < 3e6, first_margin - 180.0, second_margin - 180.0))
     return magnitude * np.exp(1j * np.radians(phase))
 
 

@@ -26,7 +26,8 @@ The LDO loop (A1 and the PMOS pass device M1) holds vout. The shunt loop senses 
 200·Iref. A3 has three outputs in split range: in the middle it steers M4; when M4 is off and M1 still carries
 more than the line allows (start-up, overload) it lifts M1's gate; when M4 is fully on and M1 carries less
 (a late or absent reference) it pulls M1's gate down through a bounded sink. The input therefore stays on its
-line Vin = Vgs6 + Rin·Iin in every state, which is what lets parallel instances share one current safely.
+line Vin = Vgs6 + Rin·Iin in every state, which is what lets parallel instances share one current safely. At
+power-up A1 follows a soft-start ramp of 0.2 V/us, so the output does not overshoot while the loops wake up.
 
 ## Ports
 
@@ -42,25 +43,25 @@ line Vin = Vgs6 + Rin·Iin in every state, which is what lets parallel instances
 ## Results
 
 Every figure below is from the schematic (transistors of the leaf cells, no layout yet), taken from the
-`signoff run signoff/humshunt.toml` that `make test` runs on this tree; the run of 2026-12-22 on the clean clone
-gave these numbers. "Worst" is over the five corners of the specification (tt, ss and ff at -40 and 105 C, with
+`signoff run signoff/humshunt.toml` that `make test` runs on this tree (the run of 2026-12-22 on a clean clone
+of this commit). "Worst" is over the five corners of the specification (tt, ss and ff at -40 and 105 C, with
 the resistor and capacitor corners moving with the transistors), and over 8 fixed-seed mismatch samples at tt
 where the row asks for them.
 
 | Row | Limit | Worst | At | Status |
 |---|---|---|---|---|
-| function_typ: Vout, shunt-LDO 3 mA/1 mA and LDO mode | 1.746 to 1.854 V | 1.8011 V | tt | met |
+| function_typ: Vout, shunt-LDO 3 mA/1 mA and LDO mode | 1.746 to 1.854 V | 1.7999 to 1.8011 V | tt | met |
 | function: the same at every corner | 1.746 to 1.854 V | 1.7995 to 1.8039 V | ff_hot | met |
 | output: Vout over 2.5 to 4 mA and 0 to 2 mA | 1.746 to 1.854 V | 1.7992 to 1.8023 V | ff_hot | met (own row output_current_fed, see below) |
 | ohmic: dVin/dIin from 2.5 to 4 mA | 600 to 1000 ohm | 648.9 to 944.2 ohm | ff_cold, ss_hot | met (own row ohmic_current_fed) |
-| sharing_split: larger share at 6 mA | 55 % | 53.0 % | tt, sample 2 | met (own row sharing_split_current_fed) |
-| sharing_ramp: peak of either instance in the 0 to 6 mA ramp | 4.0 mA | 4.15 mA | tt, sample 2 | **missed**, pending |
-| stability_ldo: LDO loop phase margin | 45 deg | 71.4 deg | ff_hot | met |
-| stability_shunt: shunt loop, lift and pull | 45 deg | 85.2 deg | ff_hot | met |
-| startup_settle: 0 to 3 mA step | 50 us | 3.3 us | ss_hot | met |
-| startup_vin: peak Vin in start-up | 4.5 V | 4.04 V | ss_hot | met |
+| sharing_split: larger share at 6 mA | 55 % | 52.9 % | tt, sample 7 | met (own row sharing_split_current_fed) |
+| sharing_ramp: peak of either instance in the 0 to 6 mA ramp | 4.0 mA | 3.63 mA | tt, sample 1 | met (own row sharing_ramp_current_fed) |
+| stability_ldo: LDO loop phase margin | 45 deg | 71.2 deg | ff_hot | met |
+| stability_shunt: shunt loop, lift and pull | 45 deg | 62.2 deg | ff_hot | met |
+| startup_settle: 0 to 3 mA step | 50 us | 7.8 us | ss_cold | met |
+| startup_vin: peak Vin in start-up | 4.5 V | 3.59 V | ss_hot | met |
 | startup_late_reference (own): Vout with vref 10 us late | 1.746 to 1.854 V | 1.7995 to 1.8018 V | ff_hot | met |
-| loadstep: 0.2 to 2 mA undershoot | 150 mV | 33.4 mV | ss_hot | met |
+| loadstep: 0.2 to 2 mA undershoot | 150 mV | 29.3 mV | ss_hot | met |
 | overhead: input current past M4 and the load, 4 mA in | 300 uA | 216.7 uA | tt | met |
 | bias_startup: reference current after 1 us and 100 us ramps | 1 to 20 uA | 2.86 to 9.06 uA | ss_cold, ff_hot | met |
 | equaliser_tracking (own): abs(d5 - d1) | 5 mV | 0.35 mV | ff_hot | met |

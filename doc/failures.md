@@ -55,21 +55,30 @@ away below the line. Its first version had its drain on the replica node and con
 
 ## Slow start-up
 A3's output stage first slewed gs at 0.8 V/us, and Vin rose to 4.1 V before M4 took the current. The folded
-cascode runs at twice the current and C_gs is 4.8 pF.
+cascode runs at twice the current and C_gs is smaller (2.4 pF in the end, see the sharing ramp below).
 
 ## Start-up with the reference late
 The pull waited for gs to reach the gate M4 needs for 5 mA, and Vin reached 5.2 V. The triode detector above
-fixes it (4.04 V worst over all corners).
+fixes it (3.59 V worst over all start-up cases and corners).
 
 ## Pull firing at ss_cold
 The replica for the pull threshold (M4 at 5 mA) sat within reach of M4 at 4 mA at ss_cold, the pull outran A1
 and vout rose to 1.84 V. The threshold is now M4 at 10 mA.
 
-## Sharing ramp, still open
-During the 0 to 6 mA ramp both outputs overshoot (2.1 V and 1.5 V), M1 closes, M4 is not yet on, and Vin
-overshoots to about 4.3 V, where the ohmic line itself allows more than 4 mA. The worst peak is 4.15 mA. A
-doubled Cm and a doubled A1 drive did not help (4.07 and 4.03 mA on the nominal pair); the doubled drive also
-upset the lift, so it was taken back.
+## Output overshoot and the sharing ramp
+At power-up M1 charged 100 pF at several V/us before A1 was awake, both outputs of a pair overshot (2.3 V and
+1.8 V), M1 then closed before M4 had the current, and Vin rose to 4.4 V, where the ohmic line itself allows
+more than 4 mA: the peak of one instance reached 4.15 mA in the 0 to 6 mA ramp. A doubled Cm and a doubled A1
+drive did not help (4.07 and 4.03 mA on the nominal pair), and the doubled drive upset the lift, so it was taken
+back; Cm stayed at 10 pF for the LDO margin. An RC on the vref pin did nothing, because it charges before the
+cell wakes up. A1 now has a soft start (a second reference device whose gate ramps at 0.2 V/us from the bias
+current), and A3's C_gs went from 4.8 to 2.4 pF so that M4 takes the current sooner. The worst peak is 3.63 mA.
+
+## Phase margin read from the wrong side
+The first margin measure took 180 degrees plus the phase of T wrapped into one turn, so a crossing where T
+passed unity with a phase lead (in shunt-LDO mode at ff_hot, the d1 probe sees such a crossing near 4 MHz)
+read as -143 deg. The margin is now the angle between T and -1 at each crossing, and a loop that is positive
+feedback at the lowest frequency fails the measurement.
 
 ## Bias cell
 In the bias cell the output current first moved 12 % from 2.5 to 4.5 V (PMOS mirror without cascode, fixed with
