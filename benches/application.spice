@@ -35,3 +35,15 @@ Bin 0 vin I = 1m*v(iset)
 Csrc vin 0 1n
 Rsrc vin 0 1meg
 .ends app_source
+
+* One instance in plain LDO mode: vin from the supply node sup through 1 ohm, ldo_en on vin,
+* the same reference network, output capacitor and load as the current-fed instance
+.subckt app_ldo sup vin vout vrs lset vknee=1.0
+Rsup sup vin 1
+Rref vrs vref 10k
+Cref vref 0 1p
+Vpgnd pgnd 0 0
+xdut vin vout vref vin 0 pgnd humshunt
+XCout vout 0 sky130_fd_pr__cap_mim_m3_1 w=224 l=224
+Bload vout 0 I = 1m*v(lset)*min(1, max(v(vout), 0)/{vknee})
+.ends app_ldo

@@ -16,11 +16,7 @@ x vin vout vrs iset lset en app_shunt
 
 * LDO mode at vdd, 1 mA load
 Vsup sup 0 DC {vdd}
-Rsup sup vinldo 1
-Rref vrs vrefldo 10k
-Vpgnd pgnd 0 0
-xldo vinldo voutldo vrefldo vinldo 0 pgnd humshunt
-Bload voutldo 0 I = 1m*min(1, max(v(voutldo), 0)/1.0)
+xldo sup vinldo voutldo vrs lset app_ldo
 
 .control
 dc temp -40 105 5

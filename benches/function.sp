@@ -17,13 +17,7 @@ xshunt vin1 vout1 vrs iset lset en1 app_shunt
 
 * LDO mode: vin from a source at vdd, ldo_en on vin, 1 mA load
 Vsup sup 0 PWL(0 0 10u {vdd})
-Rsup sup vin2 1
-Rref vrs vref2 10k
-Cref vref2 0 1p
-Vpgnd pgnd2 0 0
-xldo vin2 vout2 vref2 vin2 0 pgnd2 humshunt
-XCout vout2 0 sky130_fd_pr__cap_mim_m3_1 w=224 l=224
-Bload vout2 0 I = 1m*min(1, max(v(vout2), 0)/1.0)
+xldo sup vin2 vout2 vrs lset app_ldo
 
 .control
 save v(vout1) v(vout2)

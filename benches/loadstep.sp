@@ -18,13 +18,7 @@ x40 vin40 vout40 vrs iset40 lset en40 app_shunt
 
 * the same step in LDO mode, vin from vdd
 Vsup sup 0 PWL(0 0 10u {vdd})
-Rsup sup vinldo 1
-Rref vrs vrefldo 10k
-Cref vrefldo 0 1p
-Vpgnd pgnd 0 0
-xldo vinldo voutldo vrefldo vinldo 0 pgnd humshunt
-XCout voutldo 0 sky130_fd_pr__cap_mim_m3_1 w=224 l=224
-Bload voutldo 0 I = 1m*v(lset)*min(1, max(v(voutldo), 0)/1.0)
+xldo sup vinldo voutldo vrs lset app_ldo
 
 .control
 save v(vout25) v(vout40) v(voutldo)

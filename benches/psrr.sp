@@ -10,14 +10,9 @@ Humshunt ripple rejection in LDO mode at 10 kHz
 .include benches/application.spice
 
 Vsup sup 0 DC {vdd} AC 1
-Rsup sup vin 1
 Vref vrs 0 0.9
-Rref vrs vref 10k
-Cref vref 0 1p
-Vpgnd pgnd 0 0
-x vin vout vref vin 0 pgnd humshunt
-XCout vout 0 sky130_fd_pr__cap_mim_m3_1 w=224 l=224
-Gload vout 0 vout 0 {1m/1.8}
+Vload lset 0 1
+x sup vin vout vrs lset app_ldo
 
 .control
 ac dec 10 1k 1meg

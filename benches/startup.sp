@@ -22,12 +22,7 @@ xopen vinopen voutopen vrs iset lset0 enopen app_shunt
 
 * LDO mode: vin ramps to vdd in 1 us, no load
 Vsup sup 0 PWL(0 0 1u {vdd})
-Rsup sup vinldo 1
-Rref vrs vrefldo 10k
-Cref vrefldo 0 1p
-Vpgnd pgnd 0 0
-xldo vinldo voutldo vrefldo vinldo 0 pgnd humshunt
-XCout voutldo 0 sky130_fd_pr__cap_mim_m3_1 w=224 l=224
+xldo sup vinldo voutldo vrs lset0 app_ldo
 
 * settling: the last time Vout is outside 2 % of its final value, from the step (late reference: from its rise)
 .control
