@@ -1,5 +1,4 @@
 bias: hs_bias start-up from a fast and a slow supply ramp
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=3.3
 .include cells/hs_bias.spice
 

@@ -1,5 +1,4 @@
 Humshunt drift: Vout from -40 to 105 C, 3 mA in with 1 mA load, and in LDO mode at vdd
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=3.3
 .include cells/hs_bias.spice
 .include cells/hs_a1.spice

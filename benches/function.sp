@@ -1,5 +1,4 @@
 Humshunt function: Vout in shunt-LDO mode and in LDO mode
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=3.3
 .include cells/hs_bias.spice
 .include cells/hs_a1.spice

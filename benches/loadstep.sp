@@ -1,5 +1,4 @@
 Humshunt load step: 0.2 to 2.0 mA with 1 us edges at 2.5 and 4 mA input and in LDO mode
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=3.3
 .include cells/hs_bias.spice
 .include cells/hs_a1.spice

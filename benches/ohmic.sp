@@ -1,5 +1,4 @@
 Humshunt ohmic input: dVin/dIin over six 0.25 mA steps from 2.5 to 4 mA
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=3.3
 .include cells/hs_bias.spice
 .include cells/hs_a1.spice

@@ -1,5 +1,4 @@
 Humshunt output: Vout over input current 2.5 to 4 mA and load 0 to 2 mA
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=3.3
 .include cells/hs_bias.spice
 .include cells/hs_a1.spice

@@ -1,5 +1,4 @@
 Humshunt overhead: input current that reaches neither M4 nor the load, 4 mA in, no load
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=3.3
 .include cells/hs_bias.spice
 .include cells/hs_a1.spice

@@ -1,5 +1,4 @@
 Humshunt ripple rejection in LDO mode at 10 kHz
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=3.3
 .include cells/hs_bias.spice
 .include cells/hs_a1.spice

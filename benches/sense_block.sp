@@ -1,5 +1,4 @@
 Humshunt hs_sense block bench: drain tracking, equaliser loop margin, current transfer, step settling
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=3.3
 .include cells/hs_sense.spice
 
@@ -16,15 +15,13 @@ Vgate vin gp dc {vsg} ac 0 pwl(0 {vsg} 1u {vsg} 1.01u {vsg_step})
 XM1 d1 gp vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2000 l=1.2 nf=400 ad=580 as=580 pd=2632 ps=2632
 XM5 d5_drain gp vin vin sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1.2 nf=2 ad=2.9 as=2.9 pd=13.2 ps=13.2
 Vm5 d5_drain d5 0
-XMq d5 gate_q s 0 sky130_fd_pr__nfet_05v0_nvt w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6
 Cw_d5 d5 0 10f
-Cw_gate_q gate_q 0 5f
 
 * output and S held by sources
 Vd1 d1 0 dc 1.8 ac 0
 Vs s 0 0.95
 
-Xsense vin_cell 0 ib d1 d5 gate_q hs_sense
+Xsense vin_cell 0 ib d1 d5 s hs_sense
 
 .control
 * results and loop state, kept in the const plot

@@ -1,5 +1,4 @@
 Humshunt sharing: two instances, 1.8 V and 1.2 V, on one input node
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=3.3
 .include cells/hs_bias.spice
 .include cells/hs_a1.spice

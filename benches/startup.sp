@@ -1,5 +1,4 @@
 Humshunt start-up: 0 to 3 mA input step with 1 us edges, and LDO mode from a 1 us supply ramp
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=3.3
 .include cells/hs_bias.spice
 .include cells/hs_a1.spice

@@ -24,8 +24,8 @@ XMturnp nc nc vin vin sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.
 XMup gp nc vin vin sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6  $ pulls gp up, matched to the turn-round diode
 
 * divider R1 = R2, vout = 2 vref
-XR1 vout fb vss sky130_fd_pr__res_high_po w=1 l=270  $ 88 kohm, 10 uA at 1.8 V
-XR2 fb vss vss sky130_fd_pr__res_high_po w=1 l=270  $ equal to R1
+XR1 vout fb vss sky130_fd_pr__res_high_po w=1.41 l=381  $ 88 kohm, 10 uA at 1.8 V
+XR2 fb vss vss sky130_fd_pr__res_high_po w=1.41 l=381  $ equal to R1
 
 * Miller capacitor, the only one in the loop
 XCm vout gp sky130_fd_pr__cap_mim_m3_1 w=70 l=70  $ 9.8 pF, splits the gp and vout poles

@@ -27,12 +27,12 @@ XMsinkdiode nsink nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.3 as=0
 * input pair, S against R, native so it keeps working while vin sags to 1.5 V with S pulled up
 XMtailS tS nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.2 as=1.2 pd=8.6 ps=8.6  $ 8 uA
 XMtailR tR nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.2 as=1.2 pd=8.6 ps=8.6  $ 8 uA
-XRdeg tS tR vss sky130_fd_pr__res_high_po w=1 l=75  $ 25 kohm, Gm about 30 uS sets the shunt crossover
+XRdeg tS tR vss sky130_fd_pr__res_high_po w=1.41 l=106  $ 25 kohm, Gm about 30 uS sets the shunt crossover
 XMinS fS S tS vss sky130_fd_pr__nfet_05v0_nvt w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6  $ native, Vgs near 0.2 V leaves the tail its headroom
 XMinR fR R tR vss sky130_fd_pr__nfet_05v0_nvt w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6  $ matched to the S side
 
 * S tied to R, keeps the pole at S above 8 MHz
-XRS S R vss sky130_fd_pr__res_high_po w=1 l=75  $ 25 kohm; a stiffer S keeps the equaliser from ringing in the shunt loop
+XRS S R vss sky130_fd_pr__res_high_po w=1.41 l=106  $ 25 kohm; a stiffer S keeps the equaliser from ringing in the shunt loop
 
 * folded cascode, output on the S side
 XMsrcS fS pbs vin vin sky130_fd_pr__pfet_g5v0d10v5 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ 16 uA, sets the slew of gs
@@ -45,7 +45,7 @@ XMbotR oR oR vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.2 as=1.2 pd=8.6 p
 XMbotS gs oR vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.2 as=1.2 pd=8.6 ps=8.6  $ matched to the diode
 
 * integrator at gs with a zero
-XRzero gs gzero vss sky130_fd_pr__res_high_po w=1 l=36  $ 12 kohm, zero near 5.5 MHz; at no load the loop crosses on this plateau near 5 MHz
+XRzero gs gzero vss sky130_fd_pr__res_high_po w=1.41 l=51  $ 12 kohm, zero near 5.5 MHz; at no load the loop crosses on this plateau near 5 MHz
 XCgs gzero vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35  $ 2.4 pF: shunt crossover 1.4 MHz at 2 mA load, and 4 V/us of slew at ss cold for start-up
 
 * lift: M4 off and the current above the line; a pair on S against R takes the replica's source away

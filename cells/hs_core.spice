@@ -1,15 +1,12 @@
 * Humshunt power stage: pass and sense pair, reference branch, shunt device
-.subckt hs_core vin gp d1 d5 vout gs S R eq vss pgnd
+.subckt hs_core vin gp d1 d5 vout gs S R vss pgnd
 
 * pass and sense pair, one 5 um finger a unit, k = 200 by count
 XM1 d1 gp vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2000 l=1.2 nf=400 ad=580 as=580 pd=2632 ps=2632  $ 400 units, Vdsat about 0.3 V at 2.5 mA keeps it saturated at Vin 2.3 V
 XM5 d5 gp vin vin sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1.2 nf=2 ad=2.9 as=2.9 pd=13.2 ps=13.2  $ 2 units at the array centre, L 1.2 um for 2 % mismatch
 
-* drain equaliser pass device
-XMq d5 eq S vss sky130_fd_pr__nfet_05v0_nvt w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6  $ native, so eq stays below vin with a 1.8 V output at the Vin floor
-
 * reference branch, Iref = (Vin - Vgs6)/R3
-XR3 vin R vss sky130_fd_pr__res_high_po w=1 l=467  $ 152 kohm centres Rin near 780 ohm with 1/gm6 and the bias currents
+XR3 vin R vss sky130_fd_pr__res_high_po w=1.41 l=658  $ 152 kohm centres Rin near 780 ohm with 1/gm6 and the bias currents
 XM6 R R vss vss sky130_fd_pr__nfet_g5v0d10v5 w=60 l=5 ad=17.4 as=17.4 pd=120.6 ps=120.6  $ 300 um2, Vov about 0.17 V so S stays near 0.9 V
 XM7 S R vss vss sky130_fd_pr__nfet_g5v0d10v5 w=60 l=5 ad=17.4 as=17.4 pd=120.6 ps=120.6  $ 300 um2, matched to M6
 
@@ -22,5 +19,4 @@ Cw_d5 d5 vss 10f
 Cw_S S vss 10f
 Cw_R R vss 20f
 Cw_gs gs vss 30f
-Cw_eq eq vss 5f
 .ends hs_core

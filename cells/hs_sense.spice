@@ -1,5 +1,5 @@
-* Drain equaliser: drives Mq's gate so that M5's drain follows M1's
-.subckt hs_sense vin vss ib d1 d5 eq
+* Drain equaliser: Mq passes M5's current into S, its gate driven so that M5's drain follows M1's
+.subckt hs_sense vin vss ib d1 d5 S
 
 * bias from the 5 uA sink
 XMref pbias pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 w=56 l=18 nf=4 ad=16.24 as=16.24 pd=112.58 ps=112.58  $ four fold units, Vov 0.3 V keeps the fold offset low
@@ -10,7 +10,7 @@ XMtail tail nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=4 ad=1.74 as=1.74 p
 
 * d1 through a 400 kHz low-pass: d5 must not chase fast swings of vout, or the charge that moves
 * d5 enters the S current at the shunt loop's crossover (seen as a resonance in the lift loop)
-XRfilter d1 d1f vss sky130_fd_pr__res_high_po w=1 l=615  $ 200 kohm
+XRfilter d1 d1f vss sky130_fd_pr__res_high_po w=0.35 l=200  $ 200 kohm
 XCfilter d1f vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ 2 pF
 
 * input pair, d5 on the mirror side
@@ -28,6 +28,9 @@ XMmirr eq mirror vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=12 ad=0.29 as=0.29 p
 * Miller capacitor across Mq, top plate on d5
 XCc d5 eq sky130_fd_pr__cap_mim_m3_1 w=23 l=23  $ 1.06 pF, crossover 1.9 to 3.2 MHz
 
+* pass device, M5's drain to S
+XMq d5 eq S vss sky130_fd_pr__nfet_05v0_nvt w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6  $ native, so eq stays below vin with a 1.8 V output at the Vin floor
+
 * estimated wire loads
 Cw_pbias pbias vss 10f
 Cw_nbias nbias vss 3f
@@ -35,4 +38,5 @@ Cw_tail tail vss 5f
 Cw_foldl foldl vss 5f
 Cw_foldr foldr vss 5f
 Cw_mirror mirror vss 3f
+Cw_eq eq vss 5f
 .ends hs_sense
