@@ -11,6 +11,27 @@ XMsoftsrc soft ib vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1.6 l=4 ad=0.5 as=0.5 p
 XCsoft soft vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ 5 pF, 0.9 V in 4.5 us
 XMinsoft na soft tail tail sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6  $ matched to the vref device
 
+* supply detector: current flows once vin clears Vsg + Vgs, about where A1 and A3 wake up
+XMdetp detp detp vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ diode, also the mirror input
+XRdet detp detn vss sky130_fd_pr__res_high_po w=0.35 l=200  $ 200 kohm, 1 uA at 0.2 V over the threshold
+XMdetn detn detn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ diode, also the mirror input
+
+* M1 held off until the detector conducts; weak pull-down on the hold gate so it is on from 0 V
+XMholdsrc hold detp vin vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ four times the detector current lifts the hold gate
+XMholdpd1 hold vin hold2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ 80 um in four, about 1 uA at 4.7 V, ff cold
+XMholdpd2 hold2 vin hold3 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ series stack
+XMholdpd3 hold3 vin hold4 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ series stack
+XMholdpd4 hold4 vin vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ series stack
+XMhold gp hold vin vin sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6  $ outruns A1's 30 uA and the 40 uA pull
+
+* soft start re-armed while the detector is off
+XMarmsnk arm detn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ pulls arm low once vin is good
+XMarmpu1 arm vss arm2 vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ 80 um in four, about 1 uA at 4.7 V, ff cold
+XMarmpu2 arm2 vss arm3 vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ series stack
+XMarmpu3 arm3 vss arm4 vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ series stack
+XMarmpu4 arm4 vss vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ series stack
+XMarm soft arm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.6 as=0.6 pd=4.6 ps=4.6  $ empties Csoft
+
 * first stage, PMOS pair into diode loads
 XMinref na vref tail tail sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6  $ wide for gm near weak inversion
 XMinfb nb fbin tail tail sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6  $ matched to the vref side
@@ -37,4 +58,14 @@ Cw_nb nb vss 5f
 Cw_nc nc vss 5f
 Cw_fb fb vss 10f
 Cw_soft soft vss 5f
+Cw_detp detp vss 3f
+Cw_detn detn vss 3f
+Cw_hold hold vss 3f
+Cw_arm arm vss 3f
+Cw_hold2 hold2 vss 1f
+Cw_hold3 hold3 vss 1f
+Cw_hold4 hold4 vss 1f
+Cw_arm2 arm2 vss 1f
+Cw_arm3 arm3 vss 1f
+Cw_arm4 arm4 vss 1f
 .ends hs_a1

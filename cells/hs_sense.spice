@@ -1,5 +1,5 @@
 * Drain equaliser: Mq passes M5's current into S, its gate driven so that M5's drain follows M1's
-.subckt hs_sense vin vss ib d1 d5 S
+.subckt hs_sense vin vss ib d1 d5 S vfl
 
 * bias from the 5 uA sink
 XMref pbias pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 w=56 l=18 nf=4 ad=16.24 as=16.24 pd=112.58 ps=112.58  $ four fold units, Vov 0.3 V keeps the fold offset low
@@ -12,6 +12,17 @@ XMtail tail nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=4 ad=1.74 as=1.74 p
 * d5 enters the S current at the shunt loop's crossover (seen as a resonance in the lift loop)
 XRfilter d1 d1f vss sky130_fd_pr__res_high_po w=0.35 l=200  $ 200 kohm
 XCfilter d1f vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ 2 pF
+
+* dropout clamp: d1f stays 0.35 V under vin, so with M1 in dropout d5 sits lower than d1, M5 reads high
+* and the shunt loop backs off, instead of the equaliser pulling Mq off as d1 nears vin
+XRclamp vin ctop vss sky130_fd_pr__res_high_po w=0.35 l=350  $ 350 kohm, 0.35 V at 1 uA
+XMcdiode cb cb ctop ctop sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1 uA diode
+XMcsink cb nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1 uA
+XMclamp vss cb d1f d1f sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matched to the diode, sinks the filter current once d1f reaches ctop
+
+* floor reference, one Vsg under M1's drain
+XMfdiode vfl vfl d1 d1 sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 nf=4 ad=14.5 as=14.5 pd=108 ps=108  $ the floor PMOS's unit at about a tenth of its current density, so the floor sits n Ut ln(ratio) over vout and gains offset when hot
+XMfsink vfl nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 0.55 uA
 
 * input pair, d5 on the mirror side
 XMinl foldl d5 tail vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ weak inversion, 0.65 mV sigma, larger costs phase margin
@@ -39,4 +50,6 @@ Cw_foldl foldl vss 5f
 Cw_foldr foldr vss 5f
 Cw_mirror mirror vss 3f
 Cw_eq eq vss 5f
+Cw_ctop ctop vss 3f
+Cw_cb cb vss 3f
 .ends hs_sense
