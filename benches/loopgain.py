@@ -21,7 +21,7 @@ def tian_loop_gain(v_vrun, i_vrun, v_irun, i_irun):
 
 
 def crossings(freq, loop):
-    """Every frequency where |T| falls through 1, with the phase margin there, in degrees."""
+    """Every frequency where |T| passes through 1, falling or rising, with the phase margin there in degrees."""
     freq = np.asarray(freq, dtype=float)
     loop = np.asarray(loop, dtype=complex)
     if freq.ndim != 1 or freq.size < 3 or loop.shape != freq.shape:
@@ -30,15 +30,21 @@ def crossings(freq, loop):
         raise MeasureError("frequencies must rise and every value must be finite")
     magnitude_db = 20.0 * np.log10(np.abs(loop))
     found = []
+    falls = 0
     for k in range(freq.size - 1):
-        if magnitude_db[k] > 0.0 >= magnitude_db[k + 1]:
+        falling = magnitude_db[k] > 0.0 >= magnitude_db[k + 1]
+        rising = magnitude_db[k] <= 0.0 < magnitude_db[k + 1]
+        if falling or rising:
+            falls += falling
             share = magnitude_db[k] / (magnitude_db[k] - magnitude_db[k + 1])
             log_f = np.log10(freq[k]) + share * (np.log10(freq[k + 1]) - np.log10(freq[k]))
             at = loop[k] * (loop[k + 1] / loop[k]) ** share
             # the angle between T and -1 where |T| = 1, whichever side T passes on
             found.append((10.0 ** log_f, 180.0 - abs(np.degrees(np.angle(at)))))
-    if not found:
+    if not falls:
         raise MeasureError("the loop gain never falls through 1 in the swept range")
+    if magnitude_db[-1] > 0.0:
+        raise MeasureError("the loop gain is still above 1 at the highest frequency")
     if abs(loop[0]) > 1.0 and loop[0].real < 0.0:
         raise MeasureError("the loop is positive feedback at the lowest frequency")
     return found

@@ -19,8 +19,9 @@ Vprobe_pull pull gp DC 0 AC 0
 Iprobe_pull 0 pull DC 0 AC 0
 .ends humshunt_probed
 
-* application circuit, current-fed, one instance
-.subckt app_single vout iin=3m iload=0 vrefdc=0.9
+* application circuit, current-fed, one instance; loads are current sinks, and gload is only for
+* the overload, where a sink larger than the input current would have no operating point
+.subckt app_single vout iin=3m iload=0 gload=0 vrefdc=0.9
 Iin 0 src DC {iin}
 Csrc src 0 1n
 Rsrc src 0 1meg
@@ -32,7 +33,8 @@ Cen en 0 2p
 Vpgnd pgnd 0 0
 xdut vin vout vref en 0 pgnd humshunt_probed
 XCout vout 0 sky130_fd_pr__cap_mim_m3_1 w=224 l=224
-Gload vout 0 vout 0 {iload/1.8}
+Iload vout 0 DC {iload}
+Gload vout 0 vout 0 {gload}
 .ends app_single
 
 * the parallel pair on one vin node, 1.8 V and 1.2 V
@@ -56,8 +58,8 @@ xa vina vouta vrefa ena 0 pgnda humshunt_probed
 xb vinb voutb vrefb enb 0 pgndb humshunt_probed
 XCouta vouta 0 sky130_fd_pr__cap_mim_m3_1 w=224 l=224
 XCoutb voutb 0 sky130_fd_pr__cap_mim_m3_1 w=224 l=224
-Gloada vouta 0 vouta 0 {iload/1.8}
-Gloadb voutb 0 voutb 0 {iload/1.2}
+Iloada vouta 0 DC {iload}
+Iloadb voutb 0 DC {iload}
 .ends app_pair
 
 * plain LDO mode, vin from vdd through its source resistance
@@ -70,5 +72,5 @@ Cref vref 0 1p
 Vpgnd pgnd 0 0
 xdut vin vout vref vin 0 pgnd humshunt_probed
 XCout vout 0 sky130_fd_pr__cap_mim_m3_1 w=224 l=224
-Gload vout 0 vout 0 {iload/1.8}
+Iload vout 0 DC {iload}
 .ends app_ldo

@@ -61,7 +61,7 @@ def test_margin_is_the_angle_to_minus_one_on_either_side(side):
 
 
 def two_crossings(freq, first_margin, second_margin):
-    # |T| falls through 1 at 1 MHz, comes back above it and falls again at 10 MHz
+    # |T| falls through 1 at 1 MHz, rises through it at 3 MHz (halfway between the two margins) and falls at 10 MHz
     magnitude = np.where(freq < 1e6, 2.0, np.where(freq < 3e6, 0.5, np.where(freq < 10e6, 2.0, 0.5)))
     phase = np.where(freq < 5e5, -10.0, np.where(freq < 3e6, first_margin - 180.0, second_margin - 180.0))
     return magnitude * np.exp(1j * np.radians(phase))
@@ -73,7 +73,41 @@ def test_worst_crossing_is_taken_in_both_orders(first, second):
     crossover, margin = phase_margin(freq, two_crossings(freq, first, second))
     assert margin == pytest.approx(30.0, abs=1e-6)
     assert crossover == pytest.approx(1e6 if first < second else 1e7, rel=0.05)
-    assert len(crossings(freq, two_crossings(freq, first, second))) == 2
+    assert len(crossings(freq, two_crossings(freq, first, second))) == 3
+
+
+def rise_and_fall(freq, rising_margin, falling_margin, side=1.0):
+    # |T| = f/1MHz up to 3.16 MHz and 10MHz/f above: rises through 1 at 1 MHz and falls through it at 10 MHz
+    magnitude = np.minimum(freq / 1e6, 1e7 / freq)
+    margin = np.where(freq < np.sqrt(1e13), rising_margin, falling_margin)
+    return magnitude * np.exp(1j * np.radians(side * (180.0 - margin)))
+
+
+@pytest.mark.parametrize("side", [1.0, -1.0])
+def test_rising_crossing_is_judged(side):
+    freq = np.logspace(5, 8, 301)
+    found = crossings(freq, rise_and_fall(freq, 40.0, 70.0, side))
+    assert len(found) == 2
+    assert found[0][0] == pytest.approx(1e6, rel=1e-3)
+    assert found[0][1] == pytest.approx(40.0, abs=1e-6)
+    assert found[1][0] == pytest.approx(1e7, rel=1e-3)
+    assert found[1][1] == pytest.approx(70.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("rising, falling", [(30.0, 60.0), (60.0, 30.0)])
+def test_worst_of_rising_and_falling_in_both_orders(rising, falling):
+    freq = np.logspace(5, 8, 301)
+    crossover, margin = phase_margin(freq, rise_and_fall(freq, rising, falling))
+    assert margin == pytest.approx(30.0, abs=1e-6)
+    assert crossover == pytest.approx(1e6 if rising < falling else 1e7, rel=1e-3)
+
+
+def test_gain_above_one_at_the_top_fails():
+    freq = np.logspace(5, 8, 301)
+    loop = rise_and_fall(freq, 60.0, 60.0)
+    loop[freq > 3e7] *= 100.0
+    with pytest.raises(MeasureError):
+        phase_margin(freq, loop)
 
 
 def test_no_crossing_fails():
