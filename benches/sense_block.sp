@@ -17,11 +17,19 @@ XM5 d5_drain gp vin vin sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1.2 nf=2 ad=2.9 as=2
 Vm5 d5_drain d5 0
 Cw_d5 d5 0 10f
 
-* output and S held by sources
+* output held by a source
 Vd1 d1 0 dc 1.8 ac 0
-Vs s 0 0.95
 
-Xsense vin_cell 0 ib d1 d5 s hs_sense
+* S as in the core: R_S to R, M6 fed through R3, M7 mirroring out of S; Vs senses Mq's source current
+XR3 vin r 0 sky130_fd_pr__res_high_po w=1.41 l=658
+XM6 r r 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=60 l=5 ad=17.4 as=17.4 pd=120.6 ps=120.6
+XM7 s r 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=60 l=5 ad=17.4 as=17.4 pd=120.6 ps=120.6
+XRS s r 0 sky130_fd_pr__res_high_po w=1.41 l=106
+Cw_S s 0 10f
+Cw_R r 0 20f
+Vs sq s 0
+
+Xsense vin_cell 0 ib d1 d5 sq hs_sense
 
 .control
 * results and loop state, kept in the const plot
@@ -36,10 +44,8 @@ let vdd_v = 0
 let d1_now = 0
 let vin_now = 0
 let i_now = 0
-let s_now = 0
 let k = 0
 let j = 0
-let m = 0
 
 save v(vin)
 op
@@ -51,7 +57,6 @@ compose d1_list values 1.2 1.2 1.8 1.8
 compose vin_list values 0 2.5 0 2.25
 let vin_list[0] = vdd_v
 let vin_list[2] = vdd_v
-compose s_list values 0.6 0.95
 compose i_list values 2.5e-3 4e-3
 
 * drain tracking and supply current
@@ -74,26 +79,23 @@ repeat 4
       echo "sense_block: no gate voltage for $&const.i_now A at d1 = $&const.d1_now V"
     else
       alter vgate dc = $&gate_at
-      let const.m = 0
-      repeat 2
-        let const.s_now = const.s_list[const.m]
-        alter vs dc = $&const.s_now
-        save v(d5) v(d1) i(vd1) i(vcell)
-        op
-        let err = abs(v(d5) - v(d1))*1000
-        let iq = i(vcell)*1e6
-        let im_rel = abs(i(vd1)/const.i_now - 1)
-        if im_rel > 0.02
-          let const.nfail = const.nfail + 1
-          echo "sense_block: operating point off target at d1 = $&const.d1_now V"
-        end
-        if err > const.err_worst
-          let const.err_worst = err
-        end
-        if iq > const.iq_worst
-          let const.iq_worst = iq
-        end
-        let const.m = const.m + 1
+      save v(d5) v(d1) i(vd1) i(vcell) v(s) v(r)
+      op
+      let err = abs(v(d5) - v(d1))*1000
+      let iq = i(vcell)*1e6
+      let s_v = v(s)
+      let r_v = v(r)
+      echo "# vin $&const.vin_now V, d1 $&const.d1_now V, M1 $&const.i_now A: S $&s_v V, R $&r_v V, error $&err mV"
+      let im_rel = abs(i(vd1)/const.i_now - 1)
+      if im_rel > 0.02
+        let const.nfail = const.nfail + 1
+        echo "sense_block: operating point off target at d1 = $&const.d1_now V"
+      end
+      if err > const.err_worst
+        let const.err_worst = err
+      end
+      if iq > const.iq_worst
+        let const.iq_worst = iq
       end
     end
     let const.j = const.j + 1
@@ -108,19 +110,16 @@ repeat 3
   if const.k = 0
     alter vsup dc = $&const.vdd_v
     alter vd1 dc = 1.8
-    alter vs dc = 0.95
     let const.i_now = 2.5e-3
   end
   if const.k = 1
     alter vsup dc = 2.5
     alter vd1 dc = 1.2
-    alter vs dc = 0.6
     let const.i_now = 4e-3
   end
   if const.k = 2
     alter vsup dc = 2.25
     alter vd1 dc = 1.8
-    alter vs dc = 0.6
     let const.i_now = 2.5e-3
   end
   save i(vd1) v(vin) v(gp)
@@ -182,7 +181,6 @@ end
 * settling after a 1 % step of the M1 current at 2.5 mA
 alter vsup dc = $&const.vdd_v
 alter vd1 dc = 1.8
-alter vs dc = 0.95
 save i(vd1) v(vin) v(gp)
 dc vgate 1.0 2.4 0.005
 let im1 = i(vd1)

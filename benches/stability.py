@@ -16,6 +16,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from loopgain import MeasureError, phase_margin, probe_loop  # noqa: E402
 
+# devices named as in the schematic; an extracted core renames M4, and the case then stops on an ngspice error
 M4 = "xcase.xdut.xcore.xm4.msky130_fd_pr__nfet_g5v0d10v5"
 LIFT = "xcase.xdut.xa3.xmlift.msky130_fd_pr__pfet_g5v0d10v5"
 PULL = "xcase.xdut.xa3.xmpull.msky130_fd_pr__nfet_g5v0d10v5"
@@ -40,7 +41,7 @@ CASES = [
      [("inner", "xcase.xdut", "d1"), ("ldo", "xcase.xdut", "fb")], []),
     ("ldo_mode_2ma", "xcase vout app_ldo iload=2m", [],
      [("inner", "xcase.xdut", "d1"), ("ldo", "xcase.xdut", "fb")], []),
-    # 3 mA in against a 4 mA load: M4 off, the lift holds M1 on the line
+    # 3 mA in against 4 mA of resistive load at 1.8 V: M4 off, the lift holds M1 on the line
     ("lift_overload", "xcase vout app_single iin=3m iload=0",
      ["alter @g.xcase.gload[gain]=1.1e-3", "op", "alter @g.xcase.gload[gain]=2.2e-3"],
      [("shunt", "xcase.xdut", "lift")],

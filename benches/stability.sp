@@ -19,8 +19,8 @@ Vprobe_pull pull gp DC 0 AC 0
 Iprobe_pull 0 pull DC 0 AC 0
 .ends humshunt_probed
 
-* application circuit, current-fed, one instance; loads are current sinks, and gload is only for
-* the overload, where a sink larger than the input current would have no operating point
+* application circuit, current-fed, one instance
+* gload serves the overload case alone, because a sink above the input current has no operating point
 .subckt app_single vout iin=3m iload=0 gload=0 vrefdc=0.9
 Iin 0 src DC {iin}
 Csrc src 0 1n

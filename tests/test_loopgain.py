@@ -9,6 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 from loopgain import MeasureError, crossings, phase_margin, probe_loop, read_wrdata  # noqa: E402
+from stability import read_state  # noqa: E402
 
 
 def known_loop(freq):
@@ -143,3 +144,23 @@ def test_bench_outside_signoff_fails():
     run = subprocess.run([sys.executable, str(ROOT / "benches" / "stability.py")], capture_output=True, text=True,
                          env={"PATH": "/usr/bin:/bin"})
     assert run.returncode != 0
+
+
+STATE = [("lift_m4_ua", "m4", 1e6), ("lift_ua", "lift", 1e6)]
+
+
+def test_state_is_read_and_scaled():
+    log = "Reference value :  1.00000e+03\nstate0 = 6.27415e-06\nstate1 = 3.04521e-05\n"
+    assert read_state(log, STATE) == [("lift_m4_ua", pytest.approx(6.27415)), ("lift_ua", pytest.approx(30.4521))]
+
+
+def test_state_takes_the_last_echo():
+    log = "state0 = 1e-06\nstate1 = 2e-06\nstate0 = 3e-06\nstate1 = 4e-06\n"
+    assert read_state(log, STATE) == [("lift_m4_ua", pytest.approx(3.0)), ("lift_ua", pytest.approx(4.0))]
+
+
+@pytest.mark.parametrize("log", ["state0 = 6.2e-06\n", "state0 = 6.2e-06\nstate1 = nan\n",
+                                 "state0 = 6.2e-06\nstate1 = $&state1\n", ""])
+def test_missing_or_garbled_state_fails(log):
+    with pytest.raises(MeasureError):
+        read_state(log, STATE)
