@@ -10,7 +10,7 @@ Vprobe_a3 vin source_a3 0
 XMbias_a3 ib_a3 ib_a3 source_a3 vin sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 Vprobe_sense vin source_sense 0
 XMref_sense pbias pbias source_sense vin sky130_fd_pr__pfet_g5v0d10v5 w=56 l=18 nf=4 ad=16.24 as=16.24 pd=112.58 ps=112.58
-XRcasc_sense pbias ib_sense vss sky130_fd_pr__res_high_po w=0.35 l=53
+XRcasc_sense pbias ib_sense 0 sky130_fd_pr__res_high_po w=0.35 l=53
 .ends bias_loads
 
 * supply ramps of 1 us, 100 us and 1 ms
