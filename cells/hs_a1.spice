@@ -2,14 +2,14 @@
 .subckt hs_a1 vin vss ib vref fbin fb vout gp
 
 * bias from hs_bias, 5 uA
-XMbias ib ib vin vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.3 as=2.3 pd=16.6 ps=16.6  $ diode for the 5 uA reference
-XMtail tail ib vin vin sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=4.6 as=4.6 pd=32.6 ps=32.6  $ 10 uA tail, l=4 against impact ionisation at 5 V
+XMbias ib ib vin vin sky130_fd_pr__pfet_g5v0d10v5 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ diode for the 5 uA reference
+XMtail tail ib vin vin sky130_fd_pr__pfet_g5v0d10v5 w=64 l=4 ad=18.6 as=18.6 pd=128.6 ps=128.6  $ 10 uA tail, l=4 against impact ionisation at 5 V
 
 * soft start: a second reference device whose gate ramps at 0.2 V/us from power-up; the lower of the
 * two gates wins, so vout follows the ramp instead of overshooting while M1 charges 100 pF
-XMsoftsrc soft ib vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1.6 l=4 ad=0.5 as=0.5 pd=3.8 ps=3.8  $ 1 uA
+XMsoftsrc soft ib vin vin sky130_fd_pr__pfet_g5v0d10v5 w=6.4 l=4 ad=1.86 as=1.86 pd=13.38 ps=13.38  $ 1 uA
 XCsoft soft vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ 5 pF, 0.9 V in 4.5 us
-XMinsoft na soft tail tail sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6  $ matched to the vref device
+XMinsoft na soft tail tail sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ matched to the vref device
 
 * supply detector: current flows once vin clears Vsg + Vgs, about where A1 and A3 wake up
 XMdetp detp detp vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ diode, also the mirror input
@@ -33,16 +33,16 @@ XMarmpu4 arm4 vss vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.
 XMarm soft arm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.6 as=0.6 pd=4.6 ps=4.6  $ empties Csoft
 
 * first stage, PMOS pair into diode loads
-XMinref na vref tail tail sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6  $ wide for gm near weak inversion
-XMinfb nb fbin tail tail sky130_fd_pr__pfet_g5v0d10v5 w=20 l=1 ad=5.8 as=5.8 pd=40.6 ps=40.6  $ matched to the vref side
-XMloada na na vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.6 as=0.6 pd=4.6 ps=4.6  $ diode load, pole well above 20 MHz
-XMloadb nb nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.6 as=0.6 pd=4.6 ps=4.6  $ diode load, pole well above 20 MHz
+XMinref na vref tail tail sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ wide for gm near weak inversion
+XMinfb nb fbin tail tail sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ matched to the vref side
+XMloada na na vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ diode load, pole well above 20 MHz
+XMloadb nb nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ diode load, pole well above 20 MHz
 
 * second stage, drive bounded to 3 times the tail both ways
-XMdown gp nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1 ad=1.7 as=1.7 pd=12.6 ps=12.6  $ pulls gp down, mirror 3 of nb
-XMturn nc na vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1 ad=1.7 as=1.7 pd=12.6 ps=12.6  $ mirror 3 of na
-XMturnp nc nc vin vin sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6  $ turns the vref side round to vin
-XMup gp nc vin vin sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6  $ pulls gp up, matched to the turn-round diode
+XMdown gp nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ pulls gp down, mirror 3 of nb
+XMturn nc na vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ mirror 3 of na
+XMturnp nc nc vin vin sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ turns the vref side round to vin
+XMup gp nc vin vin sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ pulls gp up, matched to the turn-round diode
 
 * divider R1 = R2, vout = 2 vref
 XR1 vout fb vss sky130_fd_pr__res_high_po w=1.41 l=381  $ 88 kohm, 10 uA at 1.8 V

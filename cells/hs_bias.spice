@@ -6,7 +6,7 @@ Xmirror_in pmid_in pgate vin vin sky130_fd_pr__pfet_g5v0d10v5 w=32 l=4 ad=9.28 a
 Xmirror_out pmid_out pgate vin vin sky130_fd_pr__pfet_g5v0d10v5 w=32 l=4 ad=9.28 as=9.28 pd=64.6 ps=64.6 $ matches mirror_in
 Xcascode_in pgate pcas pmid_in vin sky130_fd_pr__pfet_g5v0d10v5 w=32 l=4 ad=9.28 as=9.28 pd=64.6 ps=64.6 $ L 4 limits impact ionisation
 Xcascode_out ngate pcas pmid_out vin sky130_fd_pr__pfet_g5v0d10v5 w=32 l=4 ad=9.28 as=9.28 pd=64.6 ps=64.6 $ matches cascode_in
-Xres_cascode pgate pcas vss sky130_fd_pr__res_high_po w=0.69 l=85 $ 0.2 V cascode bias
+Xres_cascode pgate pcas vss sky130_fd_pr__res_high_po w=0.69 l=130 $ 0.3 V cascode bias keeps the mirror pair saturated
 
 * nmos pair, 1 to 4
 Xdiode ngate ngate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=8 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ long L, moderate inversion
