@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := function sharing output ohmic stability startup loadstep overhead bias psrr drift sense_block
 
-.PHONY: test unit signoff sim clean
+.PHONY: test unit signoff sim crossings mismatch clean
 
 test: unit signoff
 
@@ -25,6 +25,68 @@ sim:
 	@for bench in $(BENCHES); do \
 	  $(SIGNOFF) sim signoff/humshunt.toml $$bench --corner tt | head -n 1 | sed -e "s/^$$bench tt[^:]*: /| $$bench | /" -e 's/$$/ |/'; \
 	done
+
+# short benches at the crossings of process, temperature, supply and passives, outside CI
+CROSSING_CONFIG := signoff/crossings/humshunt_crossings.toml
+CROSSINGS := fs_hot_low sf_cold_high ss_cold_low ff_hot_high
+CROSSING_BENCHES := function ohmic startup loadstep belowrange
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),build/crossings/$(bench).$(corner).txt))
+
+# fixed-seed mismatch at tt, outside CI
+SHARING_SAMPLES ?= 100
+MISMATCH_SAMPLES ?= 30
+MISMATCH_BENCHES := sharing function ohmic
+
+# The tables keep doc/*.md up to its "## Results" heading and rewrite the rest. A bench that crashes or misses a
+# row is recorded like any other, so the targets finish and the table shows the failure.
+crossings:
+	@rm -rf build/crossings
+	@mkdir -p build/crossings
+	@$(MAKE) --no-print-directory -j 2 $(CROSSING_RUNS)
+	@{ sed -n '1,/^## Results/p' doc/crossings.md; \
+	  echo; \
+	  echo "Run of $$(date -u +%Y-%m-%d) on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells benches signoff || echo ' with uncommitted changes'). Every figure is from the schematic."; \
+	  echo; \
+	  echo "| Bench | Crossing | Figures (schematic) | Rows (schematic) |"; \
+	  echo "|---|---|---|---|"; \
+	  for bench in $(CROSSING_BENCHES); do \
+	    for corner in $(CROSSINGS); do \
+	      log=build/crossings/$$bench.$$corner.txt; \
+	      figures=$$(sed -n "s/^$$bench $$corner: //p" $$log); \
+	      rows=$$(sed -n -e 's/; [0-9]* values.*//' -e 's/^row //p' $$log | awk 'NR > 1 { printf "<br>" } { printf "%s", $$0 }'); \
+	      echo "| $$bench | $$corner | $${figures:-no figures: $$(tail -n 1 $$log)} | $$rows |"; \
+	    done; \
+	  done; } > build/crossings/table.md
+	@mv build/crossings/table.md doc/crossings.md
+
+build/crossings/%.txt:
+	-$(SIGNOFF) sim $(CROSSING_CONFIG) $(basename $*) --corner $(subst .,,$(suffix $*)) --samples 0 -j 1 \
+	  --out build/crossings/$* > $@.part 2>&1
+	@mv $@.part $@
+
+mismatch:
+	@rm -rf build/mismatch
+	@mkdir -p build/mismatch
+	-$(SIGNOFF) sim signoff/humshunt.toml sharing --corner tt --samples $(SHARING_SAMPLES) -j 2 \
+	  --out build/mismatch/sharing > build/mismatch/sharing.txt 2>&1
+	-$(SIGNOFF) sim signoff/humshunt.toml function --corner tt --samples $(MISMATCH_SAMPLES) -j 2 \
+	  --out build/mismatch/function > build/mismatch/function.txt 2>&1
+	-$(SIGNOFF) sim signoff/humshunt.toml ohmic --corner tt --samples $(MISMATCH_SAMPLES) -j 2 \
+	  --out build/mismatch/ohmic > build/mismatch/ohmic.txt 2>&1
+	@{ sed -n '1,/^## Results/p' doc/mismatch.md; \
+	  echo; \
+	  echo "Run of $$(date -u +%Y-%m-%d) on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells benches signoff || echo ' with uncommitted changes'), $(SHARING_SAMPLES) samples of sharing and $(MISMATCH_SAMPLES) of function and ohmic, at tt. Every figure is from the schematic."; \
+	  echo; \
+	  echo "| Bench | Samples | Figures over the samples (schematic) | Rows (schematic) |"; \
+	  echo "|---|---|---|---|"; \
+	  for bench in $(MISMATCH_BENCHES); do \
+	    log=build/mismatch/$$bench.txt; \
+	    samples=$(MISMATCH_SAMPLES); [ $$bench = sharing ] && samples=$(SHARING_SAMPLES); \
+	    figures=$$(sed -n "s/^$$bench tt mismatch: //p" $$log); \
+	    rows=$$(sed -n -e 's/; [0-9]* values.*//' -e 's/^row //p' $$log | awk 'NR > 1 { printf "<br>" } { printf "%s", $$0 }'); \
+	    echo "| $$bench | $$samples | $${figures:-no figures: $$(tail -n 1 $$log)} | $$rows |"; \
+	  done; } > build/mismatch/table.md
+	@mv build/mismatch/table.md doc/mismatch.md
 
 clean:
 	rm -rf build .pytest_cache tests/__pycache__ benches/__pycache__
