@@ -33,8 +33,10 @@ CROSSING_BENCHES := function ohmic startup loadstep belowrange
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),build/crossings/$(bench).$(corner).txt))
 
 # fixed-seed mismatch at tt, outside CI
-SHARING_SAMPLES ?= 100
-MISMATCH_SAMPLES ?= 30
+SHARING_SAMPLES_FULL := 100
+MISMATCH_SAMPLES_FULL := 30
+SHARING_SAMPLES ?= $(SHARING_SAMPLES_FULL)
+MISMATCH_SAMPLES ?= $(MISMATCH_SAMPLES_FULL)
 MISMATCH_BENCHES := sharing function ohmic
 
 # The tables keep doc/*.md up to its "## Results" heading and rewrite the rest. A bench that crashes or misses a
@@ -67,24 +69,29 @@ build/crossings/%.txt:
 mismatch:
 	@rm -rf build/mismatch
 	@mkdir -p build/mismatch
-	-$(SIGNOFF) sim signoff/humshunt.toml sharing --corner tt --samples $(SHARING_SAMPLES) -j 2 \
-	  --out build/mismatch/sharing > build/mismatch/sharing.txt 2>&1
-	-$(SIGNOFF) sim signoff/humshunt.toml function --corner tt --samples $(MISMATCH_SAMPLES) -j 2 \
-	  --out build/mismatch/function > build/mismatch/function.txt 2>&1
-	-$(SIGNOFF) sim signoff/humshunt.toml ohmic --corner tt --samples $(MISMATCH_SAMPLES) -j 2 \
-	  --out build/mismatch/ohmic > build/mismatch/ohmic.txt 2>&1
+	@for bench in $(MISMATCH_BENCHES); do \
+	  samples=$(MISMATCH_SAMPLES); [ $$bench = sharing ] && samples=$(SHARING_SAMPLES); \
+	  echo "$(SIGNOFF) sim signoff/humshunt.toml $$bench --corner tt --samples $$samples -j 2"; \
+	  start=$$(date +%s); \
+	  $(SIGNOFF) sim signoff/humshunt.toml $$bench --corner tt --samples $$samples -j 2 \
+	    --out build/mismatch/$$bench > build/mismatch/$$bench.txt 2>&1; \
+	  echo $$(( $$(date +%s) - start )) > build/mismatch/$$bench.seconds; \
+	done
 	@{ sed -n '1,/^## Results/p' doc/mismatch.md; \
 	  echo; \
-	  echo "Run of $$(date -u +%Y-%m-%d) on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells benches signoff || echo ' with uncommitted changes'), $(SHARING_SAMPLES) samples of sharing and $(MISMATCH_SAMPLES) of function and ohmic, at tt. Every figure is from the schematic."; \
+	  echo "Run of $$(date -u +%Y-%m-%d) on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells benches signoff || echo ' with uncommitted changes'), at tt on two cores. Every figure is from the schematic."; \
+	  if [ $(SHARING_SAMPLES) -lt $(SHARING_SAMPLES_FULL) ] || [ $(MISMATCH_SAMPLES) -lt $(MISMATCH_SAMPLES_FULL) ]; then \
+	    echo "This is a short run. The full one takes $(SHARING_SAMPLES_FULL) samples of sharing and $(MISMATCH_SAMPLES_FULL) of function and ohmic."; \
+	  fi; \
 	  echo; \
-	  echo "| Bench | Samples | Figures over the samples (schematic) | Rows (schematic) |"; \
-	  echo "|---|---|---|---|"; \
+	  echo "| Bench | Samples | Seconds | Figures over the samples (schematic) | Rows (schematic) |"; \
+	  echo "|---|---|---|---|---|"; \
 	  for bench in $(MISMATCH_BENCHES); do \
 	    log=build/mismatch/$$bench.txt; \
 	    samples=$(MISMATCH_SAMPLES); [ $$bench = sharing ] && samples=$(SHARING_SAMPLES); \
 	    figures=$$(sed -n "s/^$$bench tt mismatch: //p" $$log); \
 	    rows=$$(sed -n -e 's/; [0-9]* values.*//' -e 's/^row //p' $$log | awk 'NR > 1 { printf "<br>" } { printf "%s", $$0 }'); \
-	    echo "| $$bench | $$samples | $${figures:-no figures: $$(tail -n 1 $$log)} | $$rows |"; \
+	    echo "| $$bench | $$samples | $$(cat build/mismatch/$$bench.seconds) | $${figures:-no figures: $$(tail -n 1 $$log)} | $$rows |"; \
 	  done; } > build/mismatch/table.md
 	@mv build/mismatch/table.md doc/mismatch.md
 

@@ -21,7 +21,7 @@ x15 vin15 vout15 vrs iset15 lset en15 app_shunt
 x20 vin20 vout20 vrs iset20 lset en20 app_shunt
 
 * Vin over the last 20 us, more than one period of the relaxation seen at 1.0 and 1.5 mA (about 16 us).
-* Each measure is preset, so a failed one prints a ripple of volts and a mean of -1 V instead of the last case's.
+* Each measure is preset, so a failed one prints a ripple of 2e6 mV and a mean of -1 V instead of the last case's.
 .control
 save v(vin05) v(vin10) v(vin15) v(vin20)
 tran 10n 80u

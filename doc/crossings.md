@@ -23,7 +23,7 @@ in build/crossings/BENCH.CROSSING.txt.
 
 ## Results
 
-Run of 2026-12-22 on commit 78b6c35 with uncommitted changes. Every figure is from the schematic.
+Run of 2026-12-22 on commit abbe135. Every figure is from the schematic.
 
 | Bench | Crossing | Figures (schematic) | Rows (schematic) |
 |---|---|---|---|
@@ -44,6 +44,6 @@ Run of 2026-12-22 on commit 78b6c35 with uncommitted changes. Every figure is fr
 | loadstep | ss_cold_low | vbefore=1.7996..1.8016, vlow=1.7857..1.7951, undershoot_mv=4.436..15.897 | loadstep, met on the schematic: 15.897 mV (at most 150) at ss_cold_low |
 | loadstep | ff_hot_high | vbefore=1.7993..1.8034, vlow=1.7721..1.7867, undershoot_mv=12.575..31.252 | loadstep, met on the schematic: 31.252 mV (at most 150) at ff_hot_high |
 | belowrange | fs_hot_low | vhigh=1.8933..2.0203, vlow=0.98816..2.0203, vmean=1.1366..2.0203, ripple_mv=0..940.7, vin_mean_v=1.1366..2.0203 | belowrange_ripple, missed on the schematic: 940.703 mV (at most 20) at fs_hot_low |
-| belowrange | sf_cold_high | vhigh=1.2881..2.5022, vlow=1.2881..2.5022, vmean=1.2881..2.5022, ripple_mv=0..0.077, vin_mean_v=1.2881..2.5022 | belowrange_ripple, not measured: ripple_mv is 0.077 against at most 20 mV, so it seems not to be printed in mV; if it is right, give the [[bench]] as_printed = ["ripple_mv"] |
-| belowrange | ss_cold_low | vhigh=1.2458..2.1372, vlow=1.2458..2.1372, vmean=1.2458..2.1372, ripple_mv=0..0.102, vin_mean_v=1.2458..2.1372 | belowrange_ripple, not measured: ripple_mv is 0.102 against at most 20 mV, so it seems not to be printed in mV; if it is right, give the [[bench]] as_printed = ["ripple_mv"] |
+| belowrange | sf_cold_high | vhigh=1.2881..2.5022, vlow=1.2881..2.5022, vmean=1.2881..2.5022, ripple_mv=0..0.077, vin_mean_v=1.2881..2.5022 | belowrange_ripple, met on the schematic: 0.077 mV (at most 20) at sf_cold_high |
+| belowrange | ss_cold_low | vhigh=1.2458..2.1372, vlow=1.2458..2.1372, vmean=1.2458..2.1372, ripple_mv=0..0.102, vin_mean_v=1.2458..2.1372 | belowrange_ripple, met on the schematic: 0.102 mV (at most 20) at ss_cold_low |
 | belowrange | ff_hot_high | vhigh=1.1882..2.4511, vlow=0.79993..2.4511, vmean=1.0108..2.4511, ripple_mv=0..1184.6, vin_mean_v=1.0108..2.4511 | belowrange_ripple, missed on the schematic: 1184.56 mV (at most 20) at ff_hot_high |
