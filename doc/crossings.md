@@ -8,7 +8,7 @@ the same ones that CI holds at the five corners.
 | Crossing | Process | Temperature | vdd | Resistors and capacitors | What it stresses |
 |---|---|---|---|---|---|
 | fs_hot_low | fs | 105 C | 2.5 V | low | slow PMOS (M1, A3's sources) with a low Rin, so the least headroom at the Vin floor |
-| sf_cold_high | sf | -40 C | 2.5 V | high | slow NMOS (M4, A1's second stage) with a high Rin, so the highest Vin |
+| sf_cold_high | sf | -40 C | 2.5 V | high | slow NMOS (M4, A1's second stage) with a high Rin |
 | ss_cold_low | ss | -40 C | 2.5 V | low | the largest threshold voltages with a low Rin |
 | ff_hot_high | ff | 105 C | 2.5 V | high | R3 at its highest, so Rin is closest to 1000 ohm |
 
