@@ -20,6 +20,7 @@ x10 vin10 vout10 vrs iset10 lset en10 app_shunt
 x15 vin15 vout15 vrs iset15 lset en15 app_shunt
 x20 vin20 vout20 vrs iset20 lset en20 app_shunt
 
+* 0.5 mA, little more than the quiescent current, is printed apart as ripple_light_mv.
 * Vin over the last 20 us, more than one period of the relaxation seen at 1.0 and 1.5 mA (about 16 us).
 * Each measure is preset, so a failed one prints a ripple of 2e6 mV and a mean of -1 V instead of the last case's.
 .control
@@ -33,7 +34,12 @@ foreach current 05 10 15 20
   meas tran vlow min v(vin{$current}) from=60u to=80u
   meas tran vmean avg v(vin{$current}) from=60u to=80u
   let ripple = (vhigh - vlow)*1000
-  echo "ripple_mv = $&ripple"
+  strcmp light $current 05
+  if $light = 0
+    echo "ripple_light_mv = $&ripple"
+  else
+    echo "ripple_mv = $&ripple"
+  end
   echo "vin_mean_v = $&vmean"
 end
 .endc

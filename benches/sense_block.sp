@@ -29,7 +29,7 @@ Cw_S s 0 10f
 Cw_R r 0 20f
 Vs sq s 0
 
-Xsense vin_cell 0 ib d1 d5 sq hs_sense
+Xsense vin_cell 0 ib d1 d5 sq vfl hs_sense
 
 .control
 * results and loop state, kept in the const plot

@@ -13,12 +13,12 @@ XMtail tail nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=4 ad=1.74 as=1.74 p
 XRfilter d1 d1f vss sky130_fd_pr__res_high_po w=0.35 l=200  $ 200 kohm
 XCfilter d1f vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32  $ 2 pF
 
-* dropout clamp: d1f stays 0.35 V under vin, so with M1 in dropout d5 sits lower than d1, M5 reads high
+* dropout clamp: d1f stays about 0.15 V under vin, so with M1 in dropout d5 sits lower than d1, M5 reads high
 * and the shunt loop backs off, instead of the equaliser pulling Mq off as d1 nears vin
-XRclamp vin ctop vss sky130_fd_pr__res_high_po w=0.35 l=350  $ 350 kohm, 0.35 V at 1 uA
+XRclamp vin ctop vss sky130_fd_pr__res_high_po w=0.35 l=50  $ 50 kohm; with the weak-inversion pair below it the clamp starts about 0.15 V under vin
 XMcdiode cb cb ctop ctop sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1 uA diode
 XMcsink cb nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1 uA
-XMclamp vss cb d1f d1f sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matched to the diode, sinks the filter current once d1f reaches ctop
+XMclamp vss cb d1f d1f sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ matched to the diode, sinks the filter current once d1f nears ctop
 
 * floor reference, one Vsg under M1's drain
 XMfdiode vfl vfl d1 d1 sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 nf=4 ad=14.5 as=14.5 pd=108 ps=108  $ the floor PMOS's unit at about a tenth of its current density, so the floor sits n Ut ln(ratio) over vout and gains offset when hot
