@@ -38,6 +38,7 @@ MISMATCH_SAMPLES_FULL := 30
 SHARING_SAMPLES ?= $(SHARING_SAMPLES_FULL)
 MISMATCH_SAMPLES ?= $(MISMATCH_SAMPLES_FULL)
 MISMATCH_BENCHES := sharing function ohmic
+MISMATCH_JOBS ?= 2
 
 # The tables keep doc/*.md up to its "## Results" heading and rewrite the rest. A bench that crashes or misses a
 # row is recorded like any other, so the targets finish and the table shows the failure.
@@ -71,15 +72,15 @@ mismatch:
 	@mkdir -p build/mismatch
 	@for bench in $(MISMATCH_BENCHES); do \
 	  samples=$(MISMATCH_SAMPLES); [ $$bench = sharing ] && samples=$(SHARING_SAMPLES); \
-	  echo "$(SIGNOFF) sim signoff/humshunt.toml $$bench --corner tt --samples $$samples -j 2"; \
+	  echo "$(SIGNOFF) sim signoff/humshunt.toml $$bench --corner tt --samples $$samples -j $(MISMATCH_JOBS)"; \
 	  start=$$(date +%s); \
-	  $(SIGNOFF) sim signoff/humshunt.toml $$bench --corner tt --samples $$samples -j 2 \
+	  $(SIGNOFF) sim signoff/humshunt.toml $$bench --corner tt --samples $$samples -j $(MISMATCH_JOBS) \
 	    --out build/mismatch/$$bench > build/mismatch/$$bench.txt 2>&1; \
 	  echo $$(( $$(date +%s) - start )) > build/mismatch/$$bench.seconds; \
 	done
 	@{ sed -n '1,/^## Results/p' doc/mismatch.md; \
 	  echo; \
-	  echo "Run of $$(date -u +%Y-%m-%d) on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells benches signoff || echo ' with uncommitted changes'), at tt on two cores. Every figure is from the schematic."; \
+	  echo "Run of $$(date -u +%Y-%m-%d) on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells benches signoff || echo ' with uncommitted changes'), at tt on $(MISMATCH_JOBS) cores. Every figure is from the schematic."; \
 	  if [ $(SHARING_SAMPLES) -lt $(SHARING_SAMPLES_FULL) ] || [ $(MISMATCH_SAMPLES) -lt $(MISMATCH_SAMPLES_FULL) ]; then \
 	    echo "This is a short run. The full one takes $(SHARING_SAMPLES_FULL) samples of sharing and $(MISMATCH_SAMPLES_FULL) of function and ohmic."; \
 	  fi; \
