@@ -136,3 +136,101 @@ Cases from a second reading of the plan
      - stability_ldo
      - Met; the fb probe reads 4 to 13 deg under the d1 probe in every case, and its worst (LDO mode,
        0 mA, ff_hot), is the row's worst (71.2 deg)
+
+Review of the first whole circuit
+---------------------------------
+
+The first landing was read again as at a design review. Each case below is closed or open as the schematic
+run of this landing shows (``signoff run signoff/humshunt.toml`` on a clean clone, five corners).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 14 16
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Result
+   * - F1
+     - blocking
+     - Constant 1.0 and 1.5 mA relax; a pair on a 1 ms ramp lets one instance take 4.33 mA.
+     - Two floor devices in series with R3 (one near Vgs6 + Vsg, one just over vout) make Iref fall away below the
+       floor; a clamp keeps the equaliser working in dropout.
+     - belowrange_ripple, belowrange_ripple_light, slowramp_peak, slowramp_split
+     - 1.0 to 2.0 mA met at every corner; 0.5 mA open (1175 mV at ss_hot); slow ramp 3.0 mA at tt, open at
+       ss_cold (4.30 mA); the 1 us ramp of sharing_ramp now misses at ff_cold (4.46 mA), open
+   * - F2
+     - serious
+     - After a 5 us dropout Vout returns to 1.87 to 1.90 V.
+     - A Vsg + Vgs supply detector in A1 re-arms the soft start and holds M1's gate while it is off.
+     - startup_dropout_peak
+     - 1.80 to 1.81 V at tt, ss_cold and ff_cold; open at ff_hot (1.87 V) and ss_hot (2.97 V)
+   * - F3
+     - serious
+     - Outputs follow Vin before the loops wake; the 1.2 V output overshoots by up to 290 mV.
+     - The same hold of M1's gate.
+     - startup_peak, startup_overshoot_1v2
+     - 1.8 V peak 1.828 V worst, met; 1.2 V overshoot open at ss_cold (5.2 %) and ss_hot (12.7 %)
+   * - F4
+     - serious
+     - settle_us taken against each case's own final value; the open pin has no figure.
+     - Settling against 2 Vref for every case, a row on every final Vout.
+     - startup_settle, startup_final, startup_final_1v2
+     - Met, 9.3 us worst
+   * - F5
+     - serious
+     - The pair probed only at d1; rising crossings not judged; resistive loads; lift and pull state not shown.
+     - fb probes in both pair cases, d1 under pm_inner_deg, rising crossings judged, sink loads, state rows.
+     - stability_ldo, stability_inner, stability_lift_m4, stability_lift_current, stability_pull_m4,
+       stability_pull_current
+     - Met; LDO 68.4 deg and shunt 59.8 deg worst (ff_hot)
+   * - F6
+     - serious
+     - sharing checks neither output.
+     - Both outputs printed and judged at every load pattern.
+     - sharing_vout_1v8, sharing_vout_1v2
+     - Met
+   * - F7
+     - minor
+     - Bias outputs drive a dummy diode; the equaliser bench holds S with a source.
+     - Real next-stage loads and a start-up time; S built from R_S, M6, R3 and M7.
+     - bias_startup_time, equaliser_tracking
+     - Met, 8.4 us and 1.30 mV worst
+   * - F8
+     - serious
+     - res_high_po at w = 1 um, a width the kit does not draw.
+     - Every resistor at 0.35, 0.69 or 1.41 um; R3 at 1.41 um.
+     - ohmic, ohmic_mismatch
+     - Met, 635 to 940 ohm
+   * - F9
+     - serious
+     - Five nfet_05v0_nvt in blocks on vin.
+     - Mq moved into hs_sense; three attempts to replace the natives are in the design failure notes.
+     - none
+     - Open, listed
+   * - F10
+     - serious
+     - A1's tail and A3's pull reference source in triode at ff_hot on the Vin floor.
+     - Bias mirrors four times wider at the same current.
+     - operating point at ff_hot, 2.5 mA in, 2 mA load (not a row)
+     - Tail 0.19 V and pull reference 0.18 V of margin; the bias spread itself is unchanged (2.9 to 9.0 uA)
+   * - F11
+     - minor
+     - hs_bias's mirror pair in triode; pdmid has no wire load.
+     - Longer cascode resistor; wire load on pdmid.
+     - the same operating point
+     - 0.12 V of margin at ff_hot
+   * - F12
+     - serious
+     - Vout sigma 15.7 mV over 30 samples; share 54.78 % worst of 100.
+     - A1's input pair 80 um2, loads and mirrors four times larger.
+     - function_mismatch, ohmic_mismatch, ``make mismatch``
+     - Recorded by ``make mismatch`` in the mismatch record
+   * - F13
+     - minor
+     - Rin 991 ohm at the ff, hot, resistors-high crossing with mismatch.
+     - Recorded with ``make crossings``.
+     - ``make crossings``
+     - Recorded by ``make crossings`` in the crossings record

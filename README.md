@@ -29,6 +29,13 @@ more than the line allows (start-up, overload) it lifts M1's gate; when M4 is fu
 line Vin = Vgs6 + Rin·Iin in every state, which is what lets parallel instances share one current safely. At
 power-up A1 follows a soft-start ramp of 0.2 V/us, so the output does not overshoot while the loops wake up.
 
+Below the range the input follows a floor instead of the line. Two PMOS devices in series with R3 saturate once
+Vin falls under the larger of Vgs6 + Vsg and vout + n·Ut·ln(ratio), and Iref then falls away steeply, so an
+instance carries no more than the line's current at the floor and Vout stays regulated from about 1 mA of input.
+A clamp holds the equaliser's copy of M1's drain about 0.15 V under vin, so in dropout M5 reads high and the shunt
+loop backs off. A Vsg + Vgs supply detector in A1 holds M1's gate off and re-arms the soft start while Vin is below
+the point where A1 and A3 work.
+
 ## Ports
 
 | Port | Direction | Range | Notes |
@@ -42,40 +49,51 @@ power-up A1 follows a soft-start ramp of 0.2 V/us, so the output does not oversh
 
 ## Results
 
-Every figure below is from the schematic (transistors of the leaf cells, no layout yet), taken from the
-`signoff run signoff/humshunt.toml` that `make test` runs on this tree (the run of 2026-12-22 on a clean clone
-of this commit). "Worst" is over the five corners of the specification (tt, ss and ff at -40 and 105 C, with
-the resistor and capacitor corners moving with the transistors), and over 8 fixed-seed mismatch samples at tt
-where the row asks for them.
+Every figure below is from the schematic (transistors of the leaf cells, estimated wire loads, no layout yet),
+taken from `signoff run signoff/humshunt.toml` on a clean clone of this tree on 2026-12-22. "Worst" is over the
+five corners of the specification (tt, ss and ff at -40 and 105 C, resistors and capacitors moving with the
+transistors) and, where the row asks for it, over 8 fixed-seed mismatch samples.
 
 | Row | Limit | Worst | At | Status |
 |---|---|---|---|---|
-| function_typ: Vout, shunt-LDO 3 mA/1 mA and LDO mode | 1.746 to 1.854 V | 1.7999 to 1.8011 V | tt | met |
-| function: the same at every corner | 1.746 to 1.854 V | 1.7995 to 1.8039 V | ff_hot | met |
-| output: Vout over 2.5 to 4 mA and 0 to 2 mA | 1.746 to 1.854 V | 1.7992 to 1.8023 V | ff_hot | met (own row output_current_fed, see below) |
-| ohmic: dVin/dIin from 2.5 to 4 mA | 600 to 1000 ohm | 648.9 to 944.2 ohm | ff_cold, ss_hot | met (own row ohmic_current_fed) |
-| sharing_split: larger share at 6 mA | 55 % | 52.9 % | tt, sample 7 | met (own row sharing_split_current_fed) |
-| sharing_ramp: peak of either instance in the 0 to 6 mA ramp | 4.0 mA | 3.63 mA | tt, sample 1 | met (own row sharing_ramp_current_fed) |
-| stability_ldo: LDO loop phase margin | 45 deg | 71.2 deg | ff_hot | met |
-| stability_shunt: shunt loop, lift and pull | 45 deg | 62.2 deg | ff_hot | met |
-| startup_settle: 0 to 3 mA step | 50 us | 7.8 us | ss_cold | met |
-| startup_vin: peak Vin in start-up | 4.5 V | 3.59 V | ss_hot | met |
-| startup_late_reference (own): Vout with vref 10 us late | 1.746 to 1.854 V | 1.7995 to 1.8018 V | ff_hot | met |
-| loadstep: 0.2 to 2 mA undershoot | 150 mV | 29.3 mV | ss_hot | met |
-| overhead: input current past M4 and the load, 4 mA in | 300 uA | 216.7 uA | tt | met |
-| bias_startup: reference current after 1 us and 100 us ramps | 1 to 20 uA | 2.86 to 9.06 uA | ss_cold, ff_hot | met |
-| equaliser_tracking (own): abs(d5 - d1) | 5 mV | 0.35 mV | ff_hot | met |
+| function_typ, function: Vout in shunt-LDO (3 mA, 1 mA load) and LDO mode | 1.746 to 1.854 V | 1.7996 to 1.8022 V | ff_hot | met |
+| function_mismatch (own): the same, 8 samples at tt | 1.746 to 1.854 V | 1.7847 to 1.8123 V | tt | met |
+| output: Vout over 2.5 to 4 mA and 0 to 2 mA | 1.746 to 1.854 V | 1.7992 to 1.8015 V | ff_hot | met |
+| ohmic: dVin/dIin from 2.5 to 4 mA | 600 to 1000 ohm | 634.8 to 940.0 ohm | ff_cold, ss_hot | met |
+| ohmic_mismatch (own): the same, 8 samples at tt | 600 to 1000 ohm | 750.1 to 813.0 ohm | tt | met |
+| sharing_split: larger share at 6 mA | 55 % | 53.4 % | ff_cold, sample 5 | met |
+| sharing_ramp: peak of either instance in the 1 us ramp to 6 mA | 4.0 mA | 5.05 mA | ff_cold, sample 5 | missed, pending |
+| sharing_vout_1v8, sharing_vout_1v2 (own): both outputs of the pair | within 3 % | 1.7995 to 1.8012, 1.1996 to 1.2013 V | ff_hot | met |
+| stability_ldo: LDO loop, fb probe | 45 deg | 68.4 deg | ff_hot | met |
+| stability_shunt: shunt loop, lift and pull | 45 deg | 59.8 deg | ff_hot | met |
+| stability_inner (own): d1 probe | 45 deg | 77.8 deg | ff_hot | met |
+| startup_settle: within 2 % of 2·Vref | 50 us | 9.3 us | ss_cold | met |
+| startup_vin: peak Vin | 4.5 V | 4.19 V | ss_hot | met |
+| startup_final, startup_final_1v2, startup_late_reference (own) | 2·Vref ± 3 % | 1.7995 to 1.8033 V, 1.1997 to 1.2013 V | ff_hot | met |
+| startup_peak (own): 1.8 V outputs | 1.854 V | 1.828 V | ff_hot | met |
+| startup_overshoot_1v2 (own): unloaded 1.2 V output | 3 % | 12.7 % | ss_hot | missed, pending |
+| startup_dropout_peak (own): Vout after a 5 us input dropout | 1.854 V | 2.97 V | ss_hot | missed, pending |
+| belowrange_ripple (own): Vin ripple at 1.0, 1.5 and 2.0 mA | 20 mV | under 0.01 mV | all | met |
+| belowrange_ripple_light (own): the same at 0.5 mA | 20 mV | 1175 mV | ss_hot | missed, pending |
+| slowramp_peak (own): pair on a 1 ms ramp to 6 mA | 4.0 mA | 4.30 mA | ss_cold | missed, pending |
+| slowramp_split (own): split after the 1 ms ramp | 55 % | 50.3 % | ff_hot | met |
+| loadstep: 0.2 to 2 mA undershoot | 150 mV | 32.3 mV | ss_hot | met |
+| overhead: input current past M4 and the load, 4 mA in | 300 uA | 222.2 uA | tt | met |
+| bias_startup: reference current after 1 us and 100 us ramps | 1 to 20 uA | 2.88 to 8.98 uA | ss_cold, ff_hot | met |
+| bias_startup_time (own) | 20 us | 8.4 us | ff_hot | met |
+| equaliser_tracking (own): abs(d5 - d1) | 5 mV | 1.30 mV | ss_hot | met |
 | model_vin: model against transistors | 50 mV | none | | not built, pending |
-| psrr (stretch): LDO mode at 10 kHz | 40 dB | 42.1 dB | ss_cold | met |
-| drift (stretch): Vout from -40 to 105 C | 100 ppm/C | 11.6 ppm/C | ff_cold | met |
+| psrr (stretch): LDO mode at 10 kHz | 40 dB | 40.2 dB | ss_cold | met |
+| drift (stretch): Vout from -40 to 105 C | 100 ppm/C | 5.7 ppm/C | ff_cold | met |
 
-The locked rows output, ohmic, sharing_split and sharing_ramp are not judged as they stand: signoff asks each
-deck to use the corner's vdd, or the row to say why not, and these current-fed benches have no supply for vdd
-to set. Rows of our own with the same figures and limits and that reason stand in for them; the open items are
-listed with a reason that starts with "tool:" in `signoff/pending`, which CI prints.
+The open items, with their reasons, are in `signoff/pending`, which CI prints. The crossings of the
+specification's ranges and the deeper mismatch runs are make targets outside CI, recorded in `doc/crossings.md`
+and `doc/mismatch.md`. The regulator has no logic: `ldo_en` is a static strap, so there is no logic bench, flow or
+logic fault.
 
-Not built yet: the drawn core (M1, M5, M4, M6, R3) and its configuration of kind analog, the real-number model,
-the layout fault and the circuit fault on the model. The figures above are therefore all from the schematic.
+Not built yet: the drawn core and its configuration of kind analog, the real-number model, the layout fault and
+the circuit fault on the model. Five native devices (A3's input and veto pairs, the equaliser's Mq) stay after three
+recorded attempts to replace them.
 
 ## Sign-off
 
@@ -90,6 +108,8 @@ cells, benches, our own rows and the planted fault.
 |---|---|
 | `make test` | Unit tests (pytest), then `signoff run` on every configuration in `signoff/`, then prints the open items. This is what CI runs, through `.ci/run`. |
 | `make sim` | The regulator's benches at the typical corner, one table row a bench |
+| `make crossings` | The short benches at four crossings of process, temperature, supply and passives, written to `doc/crossings.md` |
+| `make mismatch` | Fixed-seed mismatch at tt (100 samples of sharing, 30 of function and ohmic), written to `doc/mismatch.md` |
 | `signoff sim signoff/humshunt.toml BENCH --corner tt` | One bench at one corner, while designing |
 
 The tools are ngspice, the sky130A kit under `$PDK_ROOT`, Python 3 with numpy and pytest, and `signoff`.
@@ -102,4 +122,4 @@ The tools are ngspice, the sky130A kit under `$PDK_ROOT`, Python 3 with numpy an
 | `benches/` | ngspice testbenches, the shared application circuit, and the stability bench with its loop-gain measurement |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
 | `tests/` | Unit tests, the known loop they simulate (`tests/cases/`) and the planted fault (`tests/faults/`) |
-| `doc/` | The design review table and the notes on design failures |
+| `doc/` | The design review table, the notes on design failures, and the crossing and mismatch records |

@@ -95,3 +95,55 @@ One ngspice operating point over every stability case at once did not converge, 
 minutes. The stability bench runs one deck a case and walks the operating point into overload and into the
 missing reference. The first known loop for the loop-gain test was itself positive feedback, which hid a sign
 error in the Tian formula; breaking that loop by hand found both.
+
+## Below the input range
+With no floor, a constant 1.0 or 1.5 mA relaxed between 1.0 and 2.0 V. The first floor put a PMOS in series with R3,
+its gate on node R, so Iref falls away once Vin drops under Vgs6 + Vsg. It held tt, but its knee reached into the
+2.5 mA point at ff_cold (Rin 510 ohm on the first step) because Vgs6 + Vsg rises by about 0.2 V from hot to cold, and
+at ff_hot it sat too low for the 1.8 V output, which went into dropout and relaxed. A second floor device now has
+its gate one Vsg under vout (a diode of the same unit at a lower current), so the floor follows vout with an offset
+of n Ut ln(ratio), and the Vgs floor is a wide weak-inversion device that only matters while vout is still low.
+A floor that is too steep costs the shunt loop its margin, because the vin node's zero moves up to the crossover
+(23 to 31 deg at 0.5 and 1.0 mA, tt, measured with the stability bench's probe). Steeper or later floors, a 20 pF
+capacitor from vin to the floor gate, and a constant floor offset were tried and each broke another corner; the 0.5 mA
+point is still open.
+
+## Equaliser in dropout
+With M1 in dropout, d1 nears vin, the equaliser pulls Mq off to raise d5, M5's current no longer reaches S, A3 turns
+M4 fully on and Vin collapses. A clamp now holds the equaliser's copy of d1 about 0.15 V under vin, so in dropout M5
+reads high and the shunt loop backs off. The first clamp sat 0.35 V under vin and took over at the 2.25 V supply
+floor with a 1.8 V output (62 mV of tracking error at tt); a long clamp device made it worse (75 mV), because its
+threshold moved with its inversion level.
+
+## Supply detector pull-ups
+The hold of M1's gate and the soft-start re-arm first used single l=20 devices as pull-ups. At ff_cold and 2.9 V
+they drew as much as the detector, the hold stayed half on, and the 2.5 mA start-up latched with Vout at 25 mV.
+Each pull-up is now a stack of four l=20 devices. l=100 has no model bin in the kit.
+
+## Dropout and start-up at the slow corners
+The soft start is re-armed and M1's gate is held while a Vsg + Vgs detector is off. At ss_hot the input falls to
+0.55 V in a 5 us gap, below where any PMOS pull-up works, so neither acts, A1 leaves gp below ground through Cm,
+and on the return M1 charges vout to 2.97 V. A 1 Mohm resistor pull-up for the re-arm and an NMOS that holds M4
+off worked at 0.55 V but moved the detector threshold into the floor at tt and ff_cold, and the 0.5 and 1.0 mA
+cases relaxed by 130 to 430 mV. Both were taken out; the case stays open.
+
+## Saturation at the supply floor
+At ff_hot, 2.5 mA in and 2 mA of load (Vin 2.33 V), A1's tail had 0.47 V across it against a Vdsat of 0.49 V and
+A3's pull reference source 0.43 V against 0.44 V. Every PMOS mirror fed from A1's and A3's bias diodes is now four
+times wider at the same current (Vdsat near 0.25 V), and hs_bias's cascode resistor is 130 um long, which gives
+its mirror pair 0.12 V of margin there.
+
+## Native devices
+Three attempts to replace the nfet_05v0_nvt devices with nfet_g5v0d10v5 were run, each on the schematic:
+1. Mq as w=20 l=1: at ss_cold eq cannot reach S + Vgs under vin, and below 3 mA the output collapsed (Vout 8 mV).
+2. Mq as w=200 l=0.5 nf=10, near weak inversion: every current from 1.0 mA up held, but the equaliser's tracking
+   error reached 246 mV at ss_cold on the 2.25 V supply floor. With A3's input pair replaced too, 1.0 mA at ff_hot
+   relaxed by 705 mV and Rin reached 999.8 ohm at ss_hot.
+3. The same with A3's veto pair replaced as well: the stability bench's 2 mA case at ss_cold no longer had an
+   operating point with the LDO loop in negative feedback.
+The natives stay and are listed.
+
+## Bias reference topology
+A Vgs/R reference cut the spread of the bias branches from 2.9 to 8.8 uA down to 4.4 to 5.9 uA over the five
+corners and the overhead at ff_hot from 322 to 224 uA. The specification names a beta multiplier for this block,
+so the beta multiplier stays, with its mirror kept in saturation by the longer cascode resistor.

@@ -24,11 +24,11 @@ build/mismatch/BENCH.txt.
 
 ## Results
 
-Run of 2026-12-22 on commit dc08f31, at tt on two cores. Every figure is from the schematic.
+Run of 2026-12-22 on commit bea79d8 with uncommitted changes, at tt on 5 cores. Every figure is from the schematic.
 This is a short run. The full one takes 100 samples of sharing and 30 of function and ohmic.
 
 | Bench | Samples | Seconds | Figures over the samples (schematic) | Rows (schematic) |
 |---|---|---|---|---|
-| sharing | 10 | 867 | ia=0.0028534..0.003237(sigma 8.44e-05), ib=0.00276..0.0031437(sigma 8.44e-05), share_max_pct=50.072..53.977(sigma 0.869), peaka=0.0031566..0.0036047(sigma 0.000129), peakb=0.0030968..0.0036054(sigma 0.000126), ramp_peak_ma=3.0968..3.6054(sigma 0.127) | sharing_split, met on the schematic: 53.9768 % (at most 55) at tt sample 2<br>sharing_ramp, met on the schematic: 3.60545 mA (at most 4) at tt sample 10 |
-| function | 10 | 97 | vout_shunt=1.772..1.8291(sigma 0.0172), vout_ldo=1.7777..1.8152(sigma 0.0104), vout_v=1.772..1.8291(sigma 0.0139) | function_typ, met on the schematic: 1.80113 V (at least 1.746, at most 1.854) at tt<br>function, met on the schematic: 1.80113 V (at least 1.746, at most 1.854) at tt<br>function_mismatch, met on the schematic: 1.82905 V (at least 1.746, at most 1.854) at tt sample 7 |
-| ohmic | 10 | 295 | vlevel=2.5543..4.0019(sigma 0.397), ilevel=0.0024972..0.0039963(sigma 0.000501), rin_ohm=760.07..815.33(sigma 9.34) | ohmic, met on the schematic: 775.83 ohm (at least 600, at most 1000) at tt<br>ohmic_mismatch, met on the schematic: 760.066 ohm (at least 600, at most 1000) at tt sample 3 |
+| sharing | 10 | 513 | ia=0.0028317..0.0031801(sigma 7.73e-05), ib=0.0028168..0.0031653(sigma 7.73e-05), share_max_pct=50.022..53.029(sigma 0.807), va=1.78..1.8198(sigma 0.00813), vb=1.1838..1.2134(sigma 0.007), vout_1v8_v=1.78..1.8198(sigma 0.00813), vout_1v2_v=1.1838..1.2134(sigma 0.007), peaka=0.0032366..0.0042571(sigma 0.000249), peakb=0.0033533..0.0041907(sigma 0.000246), ramp_peak_ma=3.2367..4.2571(sigma 0.247) | sharing_split, met on the schematic: 53.0294 % (at most 55) at tt sample 5<br>sharing_ramp, missed on the schematic: 4.25714 mA (at most 4) at tt sample 5<br>sharing_vout_1v8, met on the schematic: 1.80016 V (at least 1.746, at most 1.854) at tt<br>sharing_vout_1v2, met on the schematic: 1.2002 V (at least 1.164, at most 1.236) at tt |
+| function | 30 | 118 | vout_shunt=1.7871..1.8125(sigma 0.00657), vout_ldo=1.7847..1.8185(sigma 0.00828), vout_v=1.7847..1.8185(sigma 0.00753) | function_typ, met on the schematic: 1.80079 V (at least 1.746, at most 1.854) at tt<br>function, met on the schematic: 1.80079 V (at least 1.746, at most 1.854) at tt<br>function_mismatch, met on the schematic: 1.81854 V (at least 1.746, at most 1.854) at tt sample 26 |
+| ohmic | 30 | 324 | vlevel=2.4267..4.0699(sigma 0.399), ilevel=0.0024971..0.0039964(sigma 0.0005), rin_ohm=750.1..813.02(sigma 11) | ohmic, met on the schematic: 773.368 ohm (at least 600, at most 1000) at tt<br>ohmic_mismatch, met on the schematic: 750.1 ohm (at least 600, at most 1000) at tt sample 4 |
