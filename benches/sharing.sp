@@ -30,17 +30,17 @@ xb22 vin22 vb22 vrsb lset2 app_member vknee=0.6
 .control
 save i(v.xa00.vpin) i(v.xb00.vpin) i(v.xa20.vpin) i(v.xb20.vpin) i(v.xa02.vpin) i(v.xb02.vpin) i(v.xa22.vpin) i(v.xb22.vpin)
 + v(va00) v(vb00) v(va20) v(vb20) v(va02) v(vb02) v(va22) v(vb22)
-tran 10n 60u
+tran 10n 30u
 foreach pair 00 20 02 22
-  meas tran ia avg i(v.xa{$pair}.vpin) from=50u to=60u
-  meas tran ib avg i(v.xb{$pair}.vpin) from=50u to=60u
+  meas tran ia avg i(v.xa{$pair}.vpin) from=25u to=30u
+  meas tran ib avg i(v.xb{$pair}.vpin) from=25u to=30u
   let share = 100*max(ia, ib)/(ia + ib)
   echo "share_max_pct = $&share"
 
   let va = 0
   let vb = 0
-  meas tran va avg v(va{$pair}) from=50u to=60u
-  meas tran vb avg v(vb{$pair}) from=50u to=60u
+  meas tran va avg v(va{$pair}) from=25u to=30u
+  meas tran vb avg v(vb{$pair}) from=25u to=30u
   echo "vout_1v8_v = $&va"
   echo "vout_1v2_v = $&vb"
 

@@ -2,22 +2,22 @@
 .subckt hs_a1 vin vss ib vref fbin fb vout gp
 
 * bias from hs_bias, 5 uA
-XMbias ib ib vin vin sky130_fd_pr__pfet_g5v0d10v5 w=32 l=4 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ diode for the 5 uA reference
-XMtail tail ib vin vin sky130_fd_pr__pfet_g5v0d10v5 w=64 l=4 ad=18.6 as=18.6 pd=128.6 ps=128.6  $ 10 uA tail, l=4 against impact ionisation at 5 V
+XMbias ib ib vin vin sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ diode for the 5 uA reference
+XMtail tail ib vin vin sky130_fd_pr__pfet_g5v0d10v5 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ 10 uA tail; l=2 keeps the bias gates small, so A1 wakes within a 1 us input edge
 
 * soft start: a second reference device whose gate ramps at 0.2 V/us from power-up; the lower of the
 * two gates wins, so vout follows the ramp instead of overshooting while M1 charges 100 pF
-XMsoftsrc soft ib vin vin sky130_fd_pr__pfet_g5v0d10v5 w=6.4 l=4 ad=1.86 as=1.86 pd=13.38 ps=13.38  $ 1 uA
+XMsoftsrc soft ib vin vin sky130_fd_pr__pfet_g5v0d10v5 w=6.4 l=4 ad=1.86 as=1.86 pd=13.38 ps=13.38  $ 1 uA; l=4 keeps the ramp rate, a faster soft start relaxes the 1 mA floor at ff hot
 XCsoft soft vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ 5 pF, 0.9 V in 4.5 us
 XMinsoft na soft tail tail sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ matched to the vref device
 
 * supply detector: current flows once vin clears Vsg + Vgs, about where A1 and A3 wake up
-XMdetp detp detp vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ diode, also the mirror input
+XMdetp detp detp vin vin sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ diode, also the mirror input; wide, so the detector conducts under the floor that R3's floor devices hold while vout is low (ss cold)
 XRdet detp detn vss sky130_fd_pr__res_high_po w=0.35 l=200  $ 200 kohm, 1 uA at 0.2 V over the threshold
-XMdetn detn detn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ diode, also the mirror input
+XMdetn detn detn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ diode, also the mirror input
 
 * M1 held off until the detector conducts; weak pull-down on the hold gate so it is on from 0 V
-XMholdsrc hold detp vin vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ four times the detector current lifts the hold gate
+XMholdsrc hold detp vin vin sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ four times the detector current lifts the hold gate
 XMholdpd1 hold vin hold2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ 80 um in four, about 1 uA at 4.7 V, ff cold
 XMholdpd2 hold2 vin hold3 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ series stack
 XMholdpd3 hold3 vin hold4 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ series stack
@@ -25,7 +25,7 @@ XMholdpd4 hold4 vin vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=
 XMhold gp hold vin vin sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6  $ outruns A1's 30 uA and the 40 uA pull
 
 * soft start re-armed while the detector is off
-XMarmsnk arm detn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ pulls arm low once vin is good
+XMarmsnk arm detn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ pulls arm low once vin is good
 XMarmpu1 arm vss arm2 vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ 80 um in four, about 1 uA at 4.7 V, ff cold
 XMarmpu2 arm2 vss arm3 vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ series stack
 XMarmpu3 arm3 vss arm4 vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ series stack

@@ -17,11 +17,11 @@ XMref nref ib vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.
 XMrefdiode nref nref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.3 as=0.3 pd=2.6 ps=2.6  $ 2 uA diode
 XMswitchsink nswitch nref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=2 ad=0.8 as=0.8 pd=5.6 ps=5.6  $ 5 uA
 XMswitch pbs shunt nswitch vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6 pd=4.6 ps=4.6  $ open in LDO mode
-XMswitchdiode pbs pbs vin vin sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 0.5 uA for each um of the switched sources at l=4
+XMswitchdiode pbs pbs vin vin sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ 0.25 uA for each um of the switched sources at l=2; l=2 rather than 4 quarters the gate area that pbs must pull 1.2 V below vin on a 1 us input edge
 XMoff pbs shunt vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.6 as=0.6 pd=4.6 ps=4.6  $ holds every switched source off in LDO mode
 
 * NMOS bias line for the switched group
-XMsinkbias nsink pbs vin vin sky130_fd_pr__pfet_g5v0d10v5 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ 2 uA
+XMsinkbias nsink pbs vin vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 2 uA
 XMsinkdiode nsink nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.3 as=0.3 pd=2.6 ps=2.6  $ 2 uA diode, 2 uA for each um of its mirrors
 
 * input pair, S against R, native so it keeps working while vin sags to 1.5 V with S pulled up
@@ -35,8 +35,8 @@ XMinR fR R tR vss sky130_fd_pr__nfet_05v0_nvt w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=
 XRS S R vss sky130_fd_pr__res_high_po w=1.41 l=106  $ 25 kohm; a stiffer S keeps the equaliser from ringing in the shunt loop
 
 * folded cascode, output on the S side
-XMsrcS fS pbs vin vin sky130_fd_pr__pfet_g5v0d10v5 w=128 l=4 ad=37.1 as=37.1 pd=256.6 ps=256.6  $ 16 uA, sets the slew of gs
-XMsrcR fR pbs vin vin sky130_fd_pr__pfet_g5v0d10v5 w=128 l=4 ad=37.1 as=37.1 pd=256.6 ps=256.6  $ 16 uA
+XMsrcS fS pbs vin vin sky130_fd_pr__pfet_g5v0d10v5 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58  $ 16 uA, sets the slew of gs
+XMsrcR fR pbs vin vin sky130_fd_pr__pfet_g5v0d10v5 w=64 l=2 ad=18.56 as=18.56 pd=128.58 ps=128.58  $ 16 uA
 XMcascbias pcasc nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.3 as=0.3 pd=2.6 ps=2.6  $ 2 uA
 XMcascdiode pcasc pcasc vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.3 as=0.3 pd=2.6 ps=2.6  $ Vov near 0.4 V leaves 0.25 V on the sources
 XMcascS gs pcasc fS vin sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 ad=4.6 as=4.6 pd=32.6 ps=32.6  $ output cascode
@@ -50,7 +50,7 @@ XCgs gzero vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35  $ 2.4 pF: shunt crossover 1
 
 * lift: M4 off and the current above the line; a pair on S against R takes the replica's source away
 * below the line, so a gate still low at power-up does not hold M1 off
-XMliftsrc liftsource pbs vin vin sky130_fd_pr__pfet_g5v0d10v5 w=80 l=4 ad=23.2 as=23.2 pd=160.6 ps=160.6  $ 10 uA
+XMliftsrc liftsource pbs vin vin sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 10 uA
 XMliftcasc lx pcasc liftsource vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.3 as=2.3 pd=16.6 ps=16.6  $ holds liftsource high, so the native veto can never run backwards from lx
 XMvetotail vetotail nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.5 as=1.5 pd=10.6 ps=10.6  $ 10 uA
 XMvetobelow liftsource R vetotail vss sky130_fd_pr__nfet_05v0_nvt w=10 l=2 ad=2.9 as=2.9 pd=20.6 ps=20.6  $ takes the source away while the current is below the line
@@ -62,18 +62,18 @@ XMliftturn ly ly vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.2 as=1.2 pd=8
 XMlift lift ly vin vin sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 ad=4.6 as=4.6 pd=32.6 ps=32.6  $ times 4, 80 uA, over twice the pull-down A1 can give
 
 * floor on gs just under M4's threshold, so M4 takes over within 0.1 V when lift lets go
-XMfloorsrc vclamp pbs vin vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 1 uA
+XMfloorsrc vclamp pbs vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1 uA
 XMfloorshift vclamp vclamp vfloor vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=1 ad=1.7 as=1.7 pd=12.6 ps=12.6  $ 24 times the clamp density, so the floor sits just below the replica level
 XMfloorrep vfloor vfloor vss vss sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.6 nf=2 ad=5.8 as=5.8 pd=44 ps=44  $ M4 over 10 at 1 uA, floor where M4 carries 10 uA
 XMclamp vin vclamp gs vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.6 as=0.6 pd=4.6 ps=4.6  $ holds A3 at a gate where M4 carries a few uA
 
 * pull: M4 fully on (past the gate M4 needs for 10 mA, or in triode) and the current below the line
-XMpullrefsrc pullref pbs vin vin sky130_fd_pr__pfet_g5v0d10v5 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 5 uA
+XMpullrefsrc pullref pbs vin vin sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ 5 uA
 XMpullref pullref pullref vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=3 ad=0.15 as=0.15 pd=1.6 ps=1.6  $ M4 over 2000, the gate M4 needs for 10 mA, clear of 4 mA at ss cold
 XMpulltail pulltail nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=2 ad=0.8 as=0.8 pd=5.6 ps=5.6  $ 5 uA bounds the pull
 XMpullon py gs pulltail vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6  $ takes the tail once gs passes the reference
 XMpulloff vin pullref pulltail vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6  $ matched to the gs side
-XMdropsrc dropref pbs vin vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 1 uA into vout
+XMdropsrc dropref pbs vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1 uA into vout
 XMdropref dropref dropref vout vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.3 as=0.3 pd=2.6 ps=2.6  $ one Vgs above vout
 XMdroptail droptail nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2.5 l=2 ad=0.8 as=0.8 pd=5.6 ps=5.6  $ 5 uA bounds this part of the pull
 XMdropon py gs droptail vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6  $ M4 in triode: gs over vout by a Vgs, as with no reference
@@ -82,6 +82,20 @@ XMpulldiode py py vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.6 as=0.6 pd=
 XMpullmirror pz py vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 ad=1.2 as=1.2 pd=8.6 ps=8.6  $ times 2
 XMpullturn pz pz vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.6 as=0.6 pd=4.6 ps=4.6  $ turn-round diode
 XMpull pull pz vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.3 as=2.3 pd=16.6 ps=16.6  $ times 4, 40 uA beats A1's 30 uA pull-up
+
+* start-up boost on gs: a second native pair on S against R, undegenerated. Once its R side takes more
+* than the 8 uA threshold (the current well below the line, about 40 mV from balance) the diode carries
+* the excess and up to 12 uA go into gs, so M4 is on before vin overshoots on a fast input edge. Near
+* balance bx sits at vin and the boost adds nothing to the shunt loop. It is enabled only while vin is
+* more than a |Vtp| over vout: on the floor below the range it would pull M4 on harder than the small
+* input current can follow, and the floor relaxes
+XMbsttail bsttail nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 10 uA
+XMbstR bx R bsttail vss sky130_fd_pr__nfet_05v0_nvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ below the line
+XMbstS vin S bsttail vss sky130_fd_pr__nfet_05v0_nvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ matched to the R side
+XMbstth bx pbs vin vin sky130_fd_pr__pfet_g5v0d10v5 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ 8 uA threshold, 0.8 of the tail
+XMbstdiode bx bx vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ carries the excess, 2 uA at most
+XMbsten bs vout vin vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ enable, off on the floor where vin is close to vout
+XMbst gs bx bs vin sky130_fd_pr__pfet_g5v0d10v5 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ times 6; times 8 lets one instance of the pair grab 4.8 mA on the 1 ms ramp at ff hot
 
 * M4 bleed in LDO mode
 XMbleedsrc bleed ib vin vin sky130_fd_pr__pfet_g5v0d10v5 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 3 uA
@@ -114,4 +128,7 @@ Cw_nswitch nswitch vss 5f
 Cw_vclamp vclamp vss 5f
 Cw_vfloor vfloor vss 5f
 Cw_pdmid pdmid vss 2f
+Cw_bx bx vss 5f
+Cw_bs bs vss 5f
+Cw_bsttail bsttail vss 5f
 .ends hs_a3

@@ -4,8 +4,8 @@
 * pmos mirror with self-biased cascode
 Xmirror_in pmid_in pgate vin vin sky130_fd_pr__pfet_g5v0d10v5 w=32 l=4 ad=9.28 as=9.28 pd=64.6 ps=64.6 $ low Vsg for early start
 Xmirror_out pmid_out pgate vin vin sky130_fd_pr__pfet_g5v0d10v5 w=32 l=4 ad=9.28 as=9.28 pd=64.6 ps=64.6 $ matches mirror_in
-Xcascode_in pgate pcas pmid_in vin sky130_fd_pr__pfet_g5v0d10v5 w=32 l=4 ad=9.28 as=9.28 pd=64.6 ps=64.6 $ L 4 limits impact ionisation
-Xcascode_out ngate pcas pmid_out vin sky130_fd_pr__pfet_g5v0d10v5 w=32 l=4 ad=9.28 as=9.28 pd=64.6 ps=64.6 $ matches cascode_in
+Xcascode_in pgate pcas pmid_in vin sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ L 2 keeps the gates that the start-up charges small
+Xcascode_out ngate pcas pmid_out vin sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches cascode_in
 Xres_cascode pgate pcas vss sky130_fd_pr__res_high_po w=0.69 l=130 $ 0.3 V cascode bias keeps the mirror pair saturated
 
 * nmos pair, 1 to 4
