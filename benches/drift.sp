@@ -18,7 +18,7 @@ Vsup sup 0 DC {vdd}
 xldo sup vinldo voutldo vrs lset app_ldo
 
 .control
-dc temp -40 105 5
+dc temp -40 105 14.5
 foreach node vout voutldo
   let span = vecmax(v({$node})) - vecmin(v({$node}))
   let tc = 1e6*span/(mean(v({$node}))*145)

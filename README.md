@@ -28,13 +28,17 @@ more than the line allows (start-up, overload) it lifts M1's gate; when M4 is fu
 (a late or absent reference) it pulls M1's gate down through a bounded sink. The input therefore stays on its
 line Vin = Vgs6 + Rin·Iin in every state, which is what lets parallel instances share one current safely. At
 power-up A1 follows a soft-start ramp of 0.2 V/us, so the output does not overshoot while the loops wake up.
+On a fast input edge the current is far below the line until M4 conducts, and A3's linear climb of gs would let
+Vin overshoot and the pair dump the input capacitor. A second, undegenerated pair on S against R adds up to
+12 uA into gs once the error passes about 40 mV, and stays off near balance, so the shunt loop keeps its
+small-signal gain.
 
 Below the range the input follows a floor instead of the line. Two PMOS devices in series with R3 saturate once
 Vin falls under the larger of Vgs6 + Vsg and vout + n·Ut·ln(ratio), and Iref then falls away steeply, so an
 instance carries no more than the line's current at the floor and Vout stays regulated from about 1 mA of input.
 A clamp holds the equaliser's copy of M1's drain about 0.15 V under vin, so in dropout M5 reads high and the shunt
 loop backs off. A Vsg + Vgs supply detector in A1 holds M1's gate off and re-arms the soft start while Vin is below
-the point where A1 and A3 work.
+the point where A1 and A3 work. Its diodes are wide, so it conducts under the floor at the slow cold corner.
 
 ## Ports
 
@@ -92,8 +96,8 @@ and `doc/mismatch.md`. The regulator has no logic: `ldo_en` is a static strap, s
 logic fault.
 
 Not built yet: the drawn core and its configuration of kind analog, the real-number model, the layout fault and
-the circuit fault on the model. Five native devices (A3's input and veto pairs, the equaliser's Mq) stay after three
-recorded attempts to replace them.
+the circuit fault on the model. Seven native devices (A3's input, veto and boost pairs, the equaliser's Mq) stay after
+three recorded attempts each to replace them.
 
 ## Sign-off
 

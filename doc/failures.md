@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry is a failure met while building the first whole circuit, with its cause and the fix.
+Each entry is a failure met while building the circuit, with its cause and the fix.
 
 ## Drain equaliser pass device
 An enhancement thick-oxide Mq needs eq at d1 plus about 1 V, above vin at the Vin floor with a 1.8 V output.
@@ -129,8 +129,8 @@ cases relaxed by 130 to 430 mV. Both were taken out; the case stays open.
 
 ## Saturation at the supply floor
 At ff_hot, 2.5 mA in and 2 mA of load (Vin 2.33 V), A1's tail had 0.47 V across it against a Vdsat of 0.49 V and
-A3's pull reference source 0.43 V against 0.44 V. Every PMOS mirror fed from A1's and A3's bias diodes is now four
-times wider at the same current (Vdsat near 0.25 V), and hs_bias's cascode resistor is 130 um long, which gives
+A3's pull reference source 0.43 V against 0.44 V. Every PMOS mirror fed from A1's and A3's bias diodes now has four
+times the W/L at the same current (Vdsat near 0.25 V), and hs_bias's cascode resistor is 130 um long, which gives
 its mirror pair 0.12 V of margin there.
 
 ## Native devices
@@ -141,9 +141,63 @@ Three attempts to replace the nfet_05v0_nvt devices with nfet_g5v0d10v5 were run
    relaxed by 705 mV and Rin reached 999.8 ohm at ss_hot.
 3. The same with A3's veto pair replaced as well: the stability bench's 2 mA case at ss_cold no longer had an
    operating point with the LDO loop in negative feedback.
-The natives stay and are listed.
+The natives stay and are listed. The start-up boost pair in A3, added later, is native for the same reason. Three
+attempts with nfet_g5v0d10v5 in its place, on the 1 us pair ramp at ff_cold: w=10 l=2 gave 4.05 mA on the nominal
+pair, w=40 l=1 (near weak inversion) 4.05 mA, and w=40 l=1 with a long tail device 4.24 mA. The boost then fires
+late, because its tail runs out of headroom under S at about 1 V. It stays native and is listed.
 
 ## Bias reference topology
 A Vgs/R reference cut the spread of the bias branches from 2.9 to 8.8 uA down to 4.4 to 5.9 uA over the five
 corners and the overhead at ff_hot from 322 to 224 uA. The specification names a beta multiplier for this block,
 so the beta multiplier stays, with its mirror kept in saturation by the longer cascode resistor.
+
+## Sharing ramp after the supply-floor sizing
+Widening every PMOS mirror four times at l = 4 (saturation at the supply floor, above) quadrupled the gate area
+on A3's switched bias line pbs, which must fall 1.2 V under vin before A3 does anything. On the 1 us ramp to 6 mA
+A3 woke only at 0.95 us at ff_cold, both instances drew next to nothing while Vin rose to 4.4 V, and the pair then
+dumped the 1 nF through its lines: 4.46 mA on the nominal pair and 5.05 mA on the worst of 8 samples. The same
+W/L at l = 2 (a quarter of the area) on pbs, on A1's bias diode and tail, and on hs_bias's cascodes brought A3 up
+earlier. What remained was the climb of gs from its floor to the gate at which M4 carries the line current. The
+error on S is 0.1 to 0.2 V then, where A3's degenerated pair is still linear, so the climb runs at Gm/C_gs, the
+rate that also sets the shunt loop's crossover. Attempts, each on the nominal pair at ff_cold and then on samples:
+1. C_gs from 2.4 to 1.7 pF: 3.75 mA, but 46 deg of shunt margin at ff_hot (59.8 before). Taken back.
+2. Gm and C_gs both halved (Rdeg and Rzero doubled): 4.02 mA, no gain, which showed that the climb is linear.
+3. A slower equaliser filter, a four times stronger floor clamp and no hold of M1's gate: no change.
+4. A boost pair of its own (below). Times 16 overshot gs at ss_cold, where the line lags vin, and one instance took
+   5.15 mA. A degenerated boost pair fired too late (4.15 mA). A ceiling on the boost at M4 = 0.5 mA took its gain
+   away (4.1 mA).
+5. The folded sources back at l = 4, for their matching: 4.66 mA; at l = 3, 4.18 mA.
+The boost, the l = 2 bias and the supply detector below together give 3.93 mA worst over the corners and samples.
+The smaller folded sources cost matching: the worst split of the 8 samples went from 53.4 to 54.2 %.
+
+## A3's start-up boost
+A second native pair on S against R, undegenerated, feeds a threshold at 0.8 of its tail, and only the excess is
+mirrored into gs, so it is off within about 40 mV of balance and the shunt loop keeps its small-signal gain. On
+the floor below the range, with vout still low, it first pulled M4 on harder than 1 mA of input could follow:
+vout collapsed, Vin fell to the supply detector and the 1.0 mA case relaxed by 610 mV at ss_cold. A PMOS with
+its gate on vout now enables the boost only while vin is more than abs(Vtp) over vout. Times 8 made one instance
+of the 1 ms pair ramp take 4.76 mA at ff_hot (times 7 did not); it is times 6.
+
+## Supply detector under the ss_cold floor
+At ss_cold the floor with vout still low (Vgs6 + Vsg, about 2.0 V) sat at the threshold of A1's supply detector.
+M1's gate was held while A3 saw the current below the line and drove M4 fully on, so vout stayed at ground. The
+pair on the 1 ms ramp relaxed with 5.3 mA spikes for 200 us, and faster start-up changes tipped the 1.0 mA case
+into the same state. The detector's two diodes are ten times wider (about 0.13 V lower at cold, the mirrors
+scaled with them). The 1 ms ramp now peaks at 3.0 mA at ss_cold, and 0.5 mA holds at ss_cold and ff_cold. The
+lower threshold costs the dropout case: its peak rose from 1.80 to 1.92 V at tt and from 1.81 to 1.87 V at ss_cold.
+Widening only the NMOS diode held those two under 1.854 V, but one instance of the 1 ms pair ramp then took 4.9 mA
+at ff_hot, so both diodes stay wide and the dropout case stays open.
+
+## Faster soft start and the ff_hot floor
+A soft-start source at l = 2, or hs_bias's mirror pair at l = 2, made the 1.0 mA case at ff_hot relax by 1.24 V.
+The first M4 overshoot on the floor pulls Vin down to 0.9 V, where A3's folded cascode has no headroom and its
+output rests high, so M4 keeps taking the input current, and the detector (0.85 V at ff_hot) does not see it.
+Both stay at l = 4. The state itself is still there below the range at ff_hot and is what the open 0.5 mA case
+runs into.
+
+## Shorter mirrors and impact ionisation
+The l = 4 rule for the PMOS sources came from Vin near 5 V at ss_cold, when start-up overshot. The switched
+sources in A3, A1's tail and hs_bias's cascodes are l = 2 again. Within the specified states Vin now peaks at
+3.74 V (ss_hot start-up) and the bias cell's current after the 4.5 V ramps at the fast corners is unchanged
+(8.99 uA worst), so no growth shows, but the quiescent current rose: the overhead at 4 mA is 240 uA at tt
+(222 before) and 312 uA at ss_hot, outside the specification's typical corner.
