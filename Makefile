@@ -3,7 +3,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := function sharing output ohmic stability startup loadstep overhead bias psrr drift sense_block
+BENCHES := function sharing output ohmic stability startup loadstep overhead bias psrr drift sense_block belowrange slowramp
 
 .PHONY: test unit signoff sim crossings mismatch clean
 

@@ -141,7 +141,7 @@ Review of the first whole circuit
 ---------------------------------
 
 The first landing was read again as at a design review. Each case below is closed or open as the schematic
-run of this landing shows (``signoff run signoff/humshunt.toml`` on a clean clone, five corners).
+run of the latest landing shows (``signoff run signoff/humshunt.toml`` on a clean clone, five corners).
 
 .. list-table::
    :header-rows: 1
@@ -159,20 +159,23 @@ run of this landing shows (``signoff run signoff/humshunt.toml`` on a clean clon
      - Two floor devices in series with R3 (one near Vgs6 + Vsg, one just over vout) make Iref fall away below the
        floor; a clamp keeps the equaliser working in dropout.
      - belowrange_ripple, belowrange_ripple_light, slowramp_peak, slowramp_split
-     - 1.0 to 2.0 mA met at every corner; 0.5 mA open (1175 mV at ss_hot); slow ramp 3.0 mA at tt, open at
-       ss_cold (4.30 mA); the 1 us ramp of sharing_ramp now misses at ff_cold (4.46 mA), open
+     - 1.0 to 2.0 mA met at every corner; 0.5 mA open (1188 mV at ss_hot, held at ss_cold and ff_cold); slow ramp
+       met (3.25 mA worst, ss_hot) once the supply detector conducts under the ss_cold floor; the 1 us ramp of
+       sharing_ramp met again (3.93 mA worst of 8 samples, ff_cold) with A3's start-up boost and shorter bias
+       mirrors
    * - F2
      - serious
      - After a 5 us dropout Vout returns to 1.87 to 1.90 V.
      - A Vsg + Vgs supply detector in A1 re-arms the soft start and holds M1's gate while it is off.
      - startup_dropout_peak
-     - 1.80 to 1.81 V at tt, ss_cold and ff_cold; open at ff_hot (1.87 V) and ss_hot (2.97 V)
+     - Open: 1.82 V at ff_cold, 1.87 to 1.97 V at ss_cold, tt and ff_hot, 2.58 V at ss_hot; the detector's lower
+       threshold, needed at the ss_cold floor, cost the tt and ss_cold cases
    * - F3
      - serious
      - Outputs follow Vin before the loops wake; the 1.2 V output overshoots by up to 290 mV.
      - The same hold of M1's gate.
      - startup_peak, startup_overshoot_1v2
-     - 1.8 V peak 1.828 V worst, met; 1.2 V overshoot open at ss_cold (5.2 %) and ss_hot (12.7 %)
+     - Met: 1.8 V peak 1.828 V worst, 1.2 V overshoot 2.1 % worst (ss_hot)
    * - F4
      - serious
      - settle_us taken against each case's own final value; the open pin has no figure.
@@ -207,30 +210,34 @@ run of this landing shows (``signoff run signoff/humshunt.toml`` on a clean clon
    * - F9
      - serious
      - Five nfet_05v0_nvt in blocks on vin.
-     - Mq moved into hs_sense; three attempts to replace the natives are in the design failure notes.
+     - Mq moved into hs_sense; three attempts to replace the natives, and three for the boost pair added later,
+       are in the design failure notes.
      - none
-     - Open, listed
+     - Open, listed (seven natives)
    * - F10
      - serious
      - A1's tail and A3's pull reference source in triode at ff_hot on the Vin floor.
      - Bias mirrors four times wider at the same current.
      - operating point at ff_hot, 2.5 mA in, 2 mA load (not a row)
-     - Tail 0.19 V and pull reference 0.18 V of margin; the bias spread itself is unchanged (2.9 to 9.0 uA)
+     - Tail 0.17 V and pull reference 0.17 V of margin with the mirrors at l = 2 (same W/L); the bias spread
+       itself is unchanged (2.9 to 9.0 uA)
    * - F11
      - minor
      - hs_bias's mirror pair in triode; pdmid has no wire load.
      - Longer cascode resistor; wire load on pdmid.
      - the same operating point
-     - 0.12 V of margin at ff_hot
+     - 0.14 V of margin at ff_hot with its cascodes at l = 2
    * - F12
      - serious
      - Vout sigma 15.7 mV over 30 samples; share 54.78 % worst of 100.
      - A1's input pair 80 um2, loads and mirrors four times larger.
      - function_mismatch, ohmic_mismatch, ``make mismatch``
-     - Recorded by ``make mismatch`` in the mismatch record
+     - Recorded by ``make mismatch``: over 100 samples at tt the worst share is 54.78 % (aim 53 %, open) and
+       Vout sigma 7.3 mV over 30 (aim 6 mV, open); every CI sample row met
    * - F13
      - minor
      - Rin 991 ohm at the ff, hot, resistors-high crossing with mismatch.
      - Recorded with ``make crossings``.
      - ``make crossings``
-     - Recorded by ``make crossings`` in the crossings record
+     - Recorded by ``make crossings``: Rin 563 ohm at ss_cold_low (open), 926 to 956 ohm at ff_hot_high; dropout
+       and 0.5 mA misses at two crossings each, listed

@@ -54,41 +54,47 @@ the point where A1 and A3 work. Its diodes are wide, so it conducts under the fl
 ## Results
 
 Every figure below is from the schematic (transistors of the leaf cells, estimated wire loads, no layout yet),
-taken from `signoff run signoff/humshunt.toml` on a clean clone of this tree on 2026-12-22. "Worst" is over the
-five corners of the specification (tt, ss and ff at -40 and 105 C, resistors and capacitors moving with the
-transistors) and, where the row asks for it, over 8 fixed-seed mismatch samples.
+taken from `bash .ci/run` (which runs `signoff run signoff/humshunt.toml`) on a clean clone of commit 7e5f0fc on
+2026-12-22, 474 s on 8 cores. "Worst" is over the five corners of the specification (tt, ss and ff at -40 and
+105 C, resistors and capacitors moving with the transistors) and, where the row asks for it, over 8 fixed-seed
+mismatch samples.
 
 | Row | Limit | Worst | At | Status |
 |---|---|---|---|---|
-| function_typ, function: Vout in shunt-LDO (3 mA, 1 mA load) and LDO mode | 1.746 to 1.854 V | 1.7996 to 1.8022 V | ff_hot | met |
-| function_mismatch (own): the same, 8 samples at tt | 1.746 to 1.854 V | 1.7847 to 1.8123 V | tt | met |
-| output: Vout over 2.5 to 4 mA and 0 to 2 mA | 1.746 to 1.854 V | 1.7992 to 1.8015 V | ff_hot | met |
-| ohmic: dVin/dIin from 2.5 to 4 mA | 600 to 1000 ohm | 634.8 to 940.0 ohm | ff_cold, ss_hot | met |
-| ohmic_mismatch (own): the same, 8 samples at tt | 600 to 1000 ohm | 750.1 to 813.0 ohm | tt | met |
-| sharing_split: larger share at 6 mA | 55 % | 53.4 % | ff_cold, sample 5 | met |
-| sharing_ramp: peak of either instance in the 1 us ramp to 6 mA | 4.0 mA | 5.05 mA | ff_cold, sample 5 | missed, pending |
-| sharing_vout_1v8, sharing_vout_1v2 (own): both outputs of the pair | within 3 % | 1.7995 to 1.8012, 1.1996 to 1.2013 V | ff_hot | met |
-| stability_ldo: LDO loop, fb probe | 45 deg | 68.4 deg | ff_hot | met |
-| stability_shunt: shunt loop, lift and pull | 45 deg | 59.8 deg | ff_hot | met |
-| stability_inner (own): d1 probe | 45 deg | 77.8 deg | ff_hot | met |
-| startup_settle: within 2 % of 2·Vref | 50 us | 9.3 us | ss_cold | met |
-| startup_vin: peak Vin | 4.5 V | 4.19 V | ss_hot | met |
-| startup_final, startup_final_1v2, startup_late_reference (own) | 2·Vref ± 3 % | 1.7995 to 1.8033 V, 1.1997 to 1.2013 V | ff_hot | met |
+| function_typ, function: Vout in shunt-LDO (3 mA, 1 mA load) and LDO mode | 1.746 to 1.854 V | 1.7997 to 1.8023 V | ff_hot | met |
+| function_mismatch (own): the same, 8 samples at tt | 1.746 to 1.854 V | 1.7855 to 1.8086 V | tt, sample 6 | met |
+| output: Vout over 2.5 to 4 mA and 0 to 2 mA | 1.746 to 1.854 V | 1.7996 to 1.8015 V | ff_hot | met |
+| ohmic: dVin/dIin from 2.5 to 4 mA | 600 to 1000 ohm | 631.7 to 920.4 ohm | ff_cold | met |
+| ohmic_mismatch (own): the same, 8 samples at tt | 600 to 1000 ohm | 757.6 to 797.1 ohm | tt, sample 2 | met |
+| sharing_split: larger share at 6 mA | 55 % | 54.2 % | ff_cold, sample 2 | met |
+| sharing_ramp: peak of either instance in the 1 us ramp to 6 mA | 4.0 mA | 3.93 mA | ff_cold, sample 4 | met |
+| sharing_vout_1v8, sharing_vout_1v2 (own): both outputs of the pair | within 3 % | 1.7997 to 1.8012, 1.1997 to 1.2013 V | ff_hot | met |
+| stability_ldo: LDO loop, fb probe | 45 deg | 68.0 deg | ff_hot | met |
+| stability_shunt: shunt loop, lift and pull | 45 deg | 59.9 deg | ff_hot | met |
+| stability_inner (own): d1 probe | 45 deg | 77.5 deg | ff_hot | met |
+| startup_settle: within 2 % of 2·Vref | 50 us | 9.35 us | ss_cold | met |
+| startup_vin: peak Vin | 4.5 V | 3.73 V | ss_hot | met |
+| startup_final, startup_final_1v2, startup_late_reference (own) | 2·Vref ± 3 % | 1.7997 to 1.8033 V, 1.1998 to 1.2013 V | ff_hot | met |
 | startup_peak (own): 1.8 V outputs | 1.854 V | 1.828 V | ff_hot | met |
-| startup_overshoot_1v2 (own): unloaded 1.2 V output | 3 % | 12.7 % | ss_hot | missed, pending |
-| startup_dropout_peak (own): Vout after a 5 us input dropout | 1.854 V | 2.97 V | ss_hot | missed, pending |
-| belowrange_ripple (own): Vin ripple at 1.0, 1.5 and 2.0 mA | 20 mV | under 0.01 mV | all | met |
-| belowrange_ripple_light (own): the same at 0.5 mA | 20 mV | 1175 mV | ss_hot | missed, pending |
-| slowramp_peak (own): pair on a 1 ms ramp to 6 mA | 4.0 mA | 4.30 mA | ss_cold | missed, pending |
+| startup_overshoot_1v2 (own): unloaded 1.2 V output | 3 % | 2.08 % | ss_hot | met |
+| startup_dropout_peak (own): Vout after a 5 us input dropout | 1.854 V | 2.59 V | ss_hot | missed, pending |
+| belowrange_ripple (own): Vin ripple at 1.0, 1.5 and 2.0 mA | 20 mV | 0.001 mV | all | met |
+| belowrange_ripple_light (own): the same at 0.5 mA | 20 mV | 1188 mV | ss_hot | missed, pending |
+| slowramp_peak (own): pair on a 1 ms ramp to 6 mA | 4.0 mA | 3.25 mA | ss_hot | met |
 | slowramp_split (own): split after the 1 ms ramp | 55 % | 50.3 % | ff_hot | met |
-| loadstep: 0.2 to 2 mA undershoot | 150 mV | 32.3 mV | ss_hot | met |
-| overhead: input current past M4 and the load, 4 mA in | 300 uA | 222.2 uA | tt | met |
-| bias_startup: reference current after 1 us and 100 us ramps | 1 to 20 uA | 2.88 to 8.98 uA | ss_cold, ff_hot | met |
-| bias_startup_time (own) | 20 us | 8.4 us | ff_hot | met |
+| loadstep: 0.2 to 2 mA undershoot | 150 mV | 32.8 mV | ss_cold | met |
+| overhead: input current past M4 and the load, 4 mA in | 300 uA | 239.7 uA | tt | met |
+| bias_startup: reference current after 1 us and 100 us ramps | 1 to 20 uA | 2.91 to 8.99 uA | ss_cold, ff_hot | met |
+| bias_startup_time (own) | 20 us | 9.4 us | ff_hot | met |
 | equaliser_tracking (own): abs(d5 - d1) | 5 mV | 1.30 mV | ss_hot | met |
 | model_vin: model against transistors | 50 mV | none | | not built, pending |
-| psrr (stretch): LDO mode at 10 kHz | 40 dB | 40.2 dB | ss_cold | met |
-| drift (stretch): Vout from -40 to 105 C | 100 ppm/C | 5.7 ppm/C | ff_cold | met |
+| psrr (stretch): LDO mode at 10 kHz | 40 dB | 39.9 dB | ss_cold | missed, gates nothing |
+| drift (stretch): Vout from -40 to 105 C, 11 temperatures | 100 ppm/C | 5.8 ppm/C | ff_cold | met |
+
+The margins of the sharing rows are thin. `make mismatch` (100 samples of sharing, 30 of function and ohmic, at tt
+only, run on commit 7fa826c) reached a share of 54.78 %, a ramp peak of 3.95 mA and a Vout sigma of 7.3 mV, all
+from the schematic. The design review's aims of 53 % and 6 mV are not reached, and a deeper run at ff_cold would
+likely cross 4 mA on the ramp. These stand in `signoff/pending` as open items of our own.
 
 The open items, with their reasons, are in `signoff/pending`, which CI prints. The crossings of the
 specification's ranges and the deeper mismatch runs are make targets outside CI, recorded in `doc/crossings.md`

@@ -198,6 +198,6 @@ runs into.
 ## Shorter mirrors and impact ionisation
 The l = 4 rule for the PMOS sources came from Vin near 5 V at ss_cold, when start-up overshot. The switched
 sources in A3, A1's tail and hs_bias's cascodes are l = 2 again. Within the specified states Vin now peaks at
-3.74 V (ss_hot start-up) and the bias cell's current after the 4.5 V ramps at the fast corners is unchanged
+3.73 V (ss_hot start-up) and the bias cell's current after the 4.5 V ramps at the fast corners is unchanged
 (8.99 uA worst), so no growth shows, but the quiescent current rose: the overhead at 4 mA is 240 uA at tt
 (222 before) and 312 uA at ss_hot, outside the specification's typical corner.

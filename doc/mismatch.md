@@ -18,8 +18,8 @@ signoff's fixed seeds, and rewrites the results below, failures included:
 The design review of the first whole circuit (finding F12) asks for a share of 53 % or less over the 100 samples
 and a Vout sigma of 6 mV or less. The rows hold the specification's limits, so read those two targets from the
 figures. The counts can be lowered for a quick check, for example `make mismatch SHARING_SAMPLES=10
-MISMATCH_SAMPLES=10`, and the table then says how many samples it holds. A sample of sharing takes about 160 s on
-one core, so the full run needs more than two hours on two cores. Each bench's full output is kept in
+MISMATCH_SAMPLES=10`, and the table then says how many samples it holds. A sample of sharing takes about a minute on
+one core, so the full run needs about an hour on two cores. Each bench's full output is kept in
 build/mismatch/BENCH.txt.
 
 ## Results
