@@ -25,7 +25,7 @@ XMholdpd4 hold4 vin vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=
 XMhold gp hold vin vin sky130_fd_pr__pfet_g5v0d10v5 w=10 l=1 ad=2.9 as=2.9 pd=20.6 ps=20.6  $ outruns A1's 30 uA and the 40 uA pull
 
 * soft start re-armed while the detector is off
-XMarmsnk arm detn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ pulls arm low once vin is good
+XMarmsnk arm detn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ pulls arm low once vin is good; 0.4 of the detector, so the soft start is re-armed in a dropout at tt although the hold is released under the ss_cold floor
 XMarmpu1 arm vss arm2 vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ 80 um in four, about 1 uA at 4.7 V, ff cold
 XMarmpu2 arm2 vss arm3 vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ series stack
 XMarmpu3 arm3 vss arm4 vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ series stack
