@@ -159,8 +159,8 @@ run of the latest landing shows (``signoff run signoff/humshunt.toml`` on a clea
      - Two floor devices in series with R3 (one near Vgs6 + Vsg, one just over vout) make Iref fall away below the
        floor; a clamp keeps the equaliser working in dropout.
      - belowrange_ripple, belowrange_ripple_light, slowramp_peak, slowramp_split
-     - 1.0 to 2.0 mA met at every corner; 0.5 mA open (1188 mV at ss_hot, held at ss_cold and ff_cold); slow ramp
-       met (3.25 mA worst, ss_hot) once the supply detector conducts under the ss_cold floor; the 1 us ramp of
+     - 1.0 to 2.0 mA met at every corner; 0.5 mA open (1183 mV at ss_hot, held at ss_cold and ff_cold); slow ramp
+       met (3.21 mA worst, ss_hot) once the supply detector conducts under the ss_cold floor; the 1 us ramp of
        sharing_ramp met again (3.93 mA worst of 8 samples, ff_cold) with A3's start-up boost and shorter bias
        mirrors
    * - F2
@@ -168,8 +168,8 @@ run of the latest landing shows (``signoff run signoff/humshunt.toml`` on a clea
      - After a 5 us dropout Vout returns to 1.87 to 1.90 V.
      - A Vsg + Vgs supply detector in A1 re-arms the soft start and holds M1's gate while it is off.
      - startup_dropout_peak
-     - Open: 1.82 V at ff_cold, 1.87 to 1.97 V at ss_cold, tt and ff_hot, 2.58 V at ss_hot; the detector's lower
-       threshold, needed at the ss_cold floor, cost the tt and ss_cold cases
+     - 1.80 to 1.81 V at tt, ss_cold and ff_cold; open at ff_hot (1.97 V) and ss_hot (2.58 V), where A3's pull
+       holds M1 on through the gap
    * - F3
      - serious
      - Outputs follow Vin before the loops wake; the 1.2 V output overshoots by up to 290 mV.

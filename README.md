@@ -54,8 +54,8 @@ the point where A1 and A3 work. Its diodes are wide, so it conducts under the fl
 ## Results
 
 Every figure below is from the schematic (transistors of the leaf cells, estimated wire loads, no layout yet),
-taken from `bash .ci/run` (which runs `signoff run signoff/humshunt.toml`) on a clean clone of commit 7e5f0fc on
-2026-12-22, 474 s on 8 cores. "Worst" is over the five corners of the specification (tt, ss and ff at -40 and
+taken from `bash .ci/run` (which runs `signoff run signoff/humshunt.toml`) on a clean clone of commit a59be5c on
+2026-12-22, 522 s on 8 cores. "Worst" is over the five corners of the specification (tt, ss and ff at -40 and
 105 C, resistors and capacitors moving with the transistors) and, where the row asks for it, over 8 fixed-seed
 mismatch samples.
 
@@ -73,14 +73,14 @@ mismatch samples.
 | stability_shunt: shunt loop, lift and pull | 45 deg | 59.9 deg | ff_hot | met |
 | stability_inner (own): d1 probe | 45 deg | 77.5 deg | ff_hot | met |
 | startup_settle: within 2 % of 2·Vref | 50 us | 9.35 us | ss_cold | met |
-| startup_vin: peak Vin | 4.5 V | 3.73 V | ss_hot | met |
+| startup_vin: peak Vin | 4.5 V | 3.72 V | ss_hot | met |
 | startup_final, startup_final_1v2, startup_late_reference (own) | 2·Vref ± 3 % | 1.7997 to 1.8033 V, 1.1998 to 1.2013 V | ff_hot | met |
 | startup_peak (own): 1.8 V outputs | 1.854 V | 1.828 V | ff_hot | met |
 | startup_overshoot_1v2 (own): unloaded 1.2 V output | 3 % | 2.08 % | ss_hot | met |
-| startup_dropout_peak (own): Vout after a 5 us input dropout | 1.854 V | 2.59 V | ss_hot | missed, pending |
+| startup_dropout_peak (own): Vout after a 5 us input dropout | 1.854 V | 2.58 V (1.80 to 1.81 V at tt, ss_cold, ff_cold) | ss_hot | missed, pending |
 | belowrange_ripple (own): Vin ripple at 1.0, 1.5 and 2.0 mA | 20 mV | 0.001 mV | all | met |
-| belowrange_ripple_light (own): the same at 0.5 mA | 20 mV | 1188 mV | ss_hot | missed, pending |
-| slowramp_peak (own): pair on a 1 ms ramp to 6 mA | 4.0 mA | 3.25 mA | ss_hot | met |
+| belowrange_ripple_light (own): the same at 0.5 mA | 20 mV | 1183 mV (held at ss_cold, ff_cold) | ss_hot | missed, pending |
+| slowramp_peak (own): pair on a 1 ms ramp to 6 mA | 4.0 mA | 3.21 mA | ss_hot | met |
 | slowramp_split (own): split after the 1 ms ramp | 55 % | 50.3 % | ff_hot | met |
 | loadstep: 0.2 to 2 mA undershoot | 150 mV | 32.8 mV | ss_cold | met |
 | overhead: input current past M4 and the load, 4 mA in | 300 uA | 239.7 uA | tt | met |

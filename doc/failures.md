@@ -186,7 +186,11 @@ into the same state. The detector's two diodes are ten times wider (about 0.13 V
 scaled with them). The 1 ms ramp now peaks at 3.0 mA at ss_cold, and 0.5 mA holds at ss_cold and ff_cold. The
 lower threshold costs the dropout case: its peak rose from 1.80 to 1.92 V at tt and from 1.81 to 1.87 V at ss_cold.
 Widening only the NMOS diode held those two under 1.854 V, but one instance of the 1 ms pair ramp then took 4.9 mA
-at ff_hot, so both diodes stay wide and the dropout case stays open.
+at ff_hot. Both diodes stay wide, and the re-arm sink is now 0.4 of the detector current instead of 4 times, so the
+soft start is re-armed from a higher Vin than the one that releases M1's gate: the dropout peaks at 1.80 to 1.81 V
+at tt, ss_cold and ff_cold again, and the floor at ss_cold still starts. The 0.5 mA case at tt, held before, now
+relaxes (1.16 V). At ff_hot and ss_hot the dropout stays open: A3's pull holds M1 fully on through the gap, and on
+the return M1 charges vout before A1 can close it.
 
 ## Faster soft start and the ff_hot floor
 A soft-start source at l = 2, or hs_bias's mirror pair at l = 2, made the 1.0 mA case at ff_hot relax by 1.24 V.
