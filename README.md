@@ -92,7 +92,7 @@ mismatch samples.
 | drift (stretch): Vout from -40 to 105 C, 11 temperatures | 100 ppm/C | 5.8 ppm/C | ff_cold | met |
 
 The margins of the sharing rows are thin. `make mismatch` (100 samples of sharing, 30 of function and ohmic, at tt
-only, run on commit 7fa826c) reached a share of 54.78 %, a ramp peak of 3.95 mA and a Vout sigma of 7.3 mV, all
+only, run on commit eff0fe5, where only the pending list differed from the commit) reached a share of 54.78 %, a ramp peak of 3.95 mA and a Vout sigma of 7.3 mV, all
 from the schematic. The design review's aims of 53 % and 6 mV are not reached, and a deeper run at ff_cold would
 likely cross 4 mA on the ramp. These stand in `signoff/pending` as open items of our own.
 
