@@ -40,7 +40,7 @@ entered the S current at the lift crossover (10 deg of margin). hs_sense now see
 ## Impact ionisation in the mirrors
 At ss_cold and Vin near 5 V, l = 2 PMOS mirrors with 4 V across them carried three times their channel current
 from impact ionisation, and A3's bias grew until the overhead reached 604 uA. Every PMOS source in A3, and A1's
-tail, is l = 4.
+tail, was made l = 4 (several were shortened again later, see Shorter mirrors and impact ionisation).
 
 ## Lift threshold too close to M4's working range
 With 2 mA of load at 2.5 mA in, M4 carries only 0.2 to 0.26 mA, and a lift that started at 100 uA (180 uA at
