@@ -205,3 +205,18 @@ sources in A3, A1's tail and hs_bias's cascodes are l = 2 again. Within the spec
 3.73 V (ss_hot start-up) and the bias cell's current after the 4.5 V ramps at the fast corners is unchanged
 (8.99 uA worst), so no growth shows, but the quiescent current rose: the overhead at 4 mA is 240 uA at tt
 (222 before) and 312 uA at ss_hot, outside the specification's typical corner.
+
+## Dropout at the hot corners
+In the 5 us gap of the dropout case the input falls to 1.07 V at ff_hot and to 0.53 V at ss_hot, and vout falls
+with it. At ff_hot the supply detector still conducts at 1.07 V, so neither the hold of M1's gate nor the re-arm
+acts, A1 has driven M1's gate to ground, and on the return M1 carries vout up with vin (1.97 V). At ss_hot M4's
+gate stays near 1 V while A3 loses its headroom, M4 drains the input to 0.53 V, and the re-arm device has no gate
+drive there. Three attempts, each on the start-up bench's dropout case at ff_hot, ss_hot and tt (schematic):
+1. An NMOS that pulls M4's gate down while the soft start is re-armed: 1.97 V at ff_hot, 2.59 V at ss_hot. The
+   re-arm signal rises only once vin is near 1 V, after M4 has drained the input.
+2. The same with the re-arm sink halved, so the re-arm fires at a higher vin: 1.97 V at ff_hot, 2.71 V at ss_hot.
+3. A soft start that follows vout down, with a PMOS from the soft-start node to a quarter tap of the divider:
+   2.03 V at ff_hot, 2.58 V at ss_hot. The soft-start node stays near 0.93 V, above the reference, and M1 is
+   still fully on when the input returns.
+The return needs M1 held off from an absolute supply threshold that sits above 1.1 V at ff_hot and under the
+2.0 V floor at ss_cold, which a Vsg + Vgs detector does not give. None of the three was kept.
