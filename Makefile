@@ -1,16 +1,28 @@
 # Humshunt: unit tests, sign-off and the typical-corner benches
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := function sharing output ohmic stability startup loadstep overhead bias psrr drift sense_block belowrange slowramp
 
-.PHONY: test unit signoff sim crossings mismatch clean
+.PHONY: test unit gds plots signoff sim crossings mismatch clean
 
-test: unit signoff
+test: unit gds signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
+
+# the drawn core, and its extracted netlist with the fingers merged for the whole-circuit benches;
+# PYTHON_EXE must have the klayout module
+gds:
+	$(PYTHON_EXE) layout/core.py
+	$(SIGNOFF) extract signoff/core.toml hs_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/hs_core.spice build/extracted/hs_core_merged.spice
+
+# the layout picture in doc/
+plots: gds
+	$(PYTHON_EXE) layout/plot.py
 
 # every configuration, whole; only a last line of SIGNOFF PASS is signed off
 signoff:
@@ -19,7 +31,7 @@ signoff:
 	@cat signoff/pending
 
 # the regulator's benches at the typical corner, one row a bench
-sim:
+sim: gds
 	@echo "| Bench | Figures at tt (schematic) |"
 	@echo "|---|---|"
 	@for bench in $(BENCHES); do \
@@ -42,7 +54,7 @@ MISMATCH_JOBS ?= 2
 
 # The tables keep doc/*.md up to its "## Results" heading and rewrite the rest. A bench that crashes or misses a
 # row is recorded like any other, so the targets finish and the table shows the failure.
-crossings:
+crossings: gds
 	@rm -rf build/crossings
 	@mkdir -p build/crossings
 	@$(MAKE) --no-print-directory -j 2 $(CROSSING_RUNS)
@@ -67,7 +79,7 @@ build/crossings/%.txt:
 	  --out build/crossings/$* > $@.part 2>&1
 	@mv $@.part $@
 
-mismatch:
+mismatch: gds
 	@rm -rf build/mismatch
 	@mkdir -p build/mismatch
 	@for bench in $(MISMATCH_BENCHES); do \

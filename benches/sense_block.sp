@@ -20,8 +20,12 @@ Cw_d5 d5 0 10f
 * output held by a source
 Vd1 d1 0 dc 1.8 ac 0
 
-* S as in the core: R_S to R, M6 fed through R3, M7 mirroring out of S; Vs senses Mq's source current
-XR3 vin r 0 sky130_fd_pr__res_high_po w=1.41 l=658
+* S as in the core: R_S to R, M6 fed through R3 and the floor devices, M7 mirroring out of S; Vs senses
+* Mq's source current
+XR3a vin rtop 0 sky130_fd_pr__res_high_po w=1.41 l=110
+XR3b rfloor r 0 sky130_fd_pr__res_high_po w=1.41 l=550
+Cw_rtop rtop 0 20f
+Cw_rfloor rfloor 0 10f
 XM6 r r 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=60 l=5 ad=17.4 as=17.4 pd=120.6 ps=120.6
 XM7 s r 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=60 l=5 ad=17.4 as=17.4 pd=120.6 ps=120.6
 XRS s r 0 sky130_fd_pr__res_high_po w=1.41 l=106
@@ -29,7 +33,7 @@ Cw_S s 0 10f
 Cw_R r 0 20f
 Vs sq s 0
 
-Xsense vin_cell 0 ib d1 d5 sq vfl hs_sense
+Xsense vin_cell 0 ib d1 d5 sq r rtop rfloor hs_sense
 
 .control
 * results and loop state, kept in the const plot

@@ -16,10 +16,10 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from loopgain import MeasureError, phase_margin, probe_loop  # noqa: E402
 
-# devices named as in the schematic; an extracted core renames M4, and the case then stops on an ngspice error
-M4 = "xcase.xdut.xcore.xm4.msky130_fd_pr__nfet_g5v0d10v5"
-LIFT = "xcase.xdut.xa3.xmlift.msky130_fd_pr__pfet_g5v0d10v5"
-PULL = "xcase.xdut.xa3.xmpull.msky130_fd_pr__nfet_g5v0d10v5"
+# M4's current is its own ground's, so it reads the same from the schematic and the extracted core
+M4 = "i(v.xcase.vpgnd)"
+LIFT = "@m.xcase.xdut.xa3.xmlift.msky130_fd_pr__pfet_g5v0d10v5[id]"
+PULL = "@m.xcase.xdut.xa3.xmpull.msky130_fd_pr__nfet_g5v0d10v5[id]"
 
 
 def pair_probes(*wires):
@@ -27,7 +27,7 @@ def pair_probes(*wires):
 
 
 # name, instance line, steps that walk the operating point into the case, probes (figure, instance, wire),
-# and device currents that show the state of the AC runs (figure, device, scale)
+# and currents that show the state of the AC runs (figure, vector, scale)
 CASES = [
     ("single_0ma", "xcase vout app_single iload=0", [],
      [("inner", "xcase.xdut", "d1"), ("ldo", "xcase.xdut", "fb"), ("shunt", "xcase.xdut", "gs")], []),
@@ -57,18 +57,19 @@ CASES = [
 def deck(case, root, header, netlist):
     name, instance, steps, probes, state = case
     lines = [f"stability case {name}", f".include {header}", f".include {netlist}",
-             f".include {root}/benches/stability.sp", instance, ".control", "op", *steps, "op",
-             "set wr_singlescale", "set wr_vecnames"]
+             f".include {root}/benches/stability.sp", instance, ".control", "op", *steps, "op"]
+
+    # the state at the operating point that the AC runs linearise about, read before they replace the op plot
+    for index, (_, vector, _) in enumerate(state):
+        lines += [f"let state{index} = {vector}", f'echo "state{index} = $&state{index}"']
+
+    lines += ["set wr_singlescale", "set wr_vecnames"]
     for index, (_, dut, wire) in enumerate(probes):
         vectors = f"v({dut}.{wire}) i(v.{dut}.vprobe_{wire})"
         for kind in ("v", "i"):
             source = f"@{kind}.{dut}.{kind}probe_{wire}[acmag]"
             lines += [f"alter {source}=1", "ac dec 40 1k 100meg",
                       f"wrdata {name}_{index}_{kind}.dat {vectors}", f"alter {source}=0"]
-
-    # the devices keep the operating point of the last AC run
-    for index, (_, device, _) in enumerate(state):
-        lines += [f"let state{index} = @m.{device}[id]", f'echo "state{index} = $&state{index}"']
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 

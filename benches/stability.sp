@@ -3,10 +3,10 @@
 * and a current source into that side; the control block sets one probe's AC magnitude at a time
 .subckt humshunt_probed vin vout vref ldo_en vss pgnd
 xbias vin vss ib_a1 ib_a3 ib_sense hs_bias
-xa1 vin vss ib_a1 vref fbin fb vout gp hs_a1
-xa3 vin vss ib_a3 S R ldo_en vout lift pull gs hs_a3
-xsense vin vss ib_sense d1 d5 S vfl hs_sense
-xcore vin gp d1 d5 vout gscore S R vfl vss pgnd hs_core
+xa1 vin vss ib_a1 vref fbin fb vout gp vlow hs_a1
+xa3 vin vss ib_a3 S R ldo_en vout lift pull gs vlow hs_a3
+xsense vin vss ib_sense d1 d5 S R Rtop Rfloor hs_sense
+xcore vin gp d1 d5 vout gscore S R Rtop Rfloor vss pgnd hs_core
 Vprobe_d1 d1 vout DC 0 AC 0
 Iprobe_d1 0 d1 DC 0 AC 0
 Vprobe_gs gs gscore DC 0 AC 0

@@ -1,5 +1,5 @@
 * A1: two-stage Miller error amplifier of the LDO loop, with its divider and Miller capacitor
-.subckt hs_a1 vin vss ib vref fbin fb vout gp
+.subckt hs_a1 vin vss ib vref fbin fb vout gp vlow
 
 * bias from hs_bias, 5 uA
 XMbias ib ib vin vin sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ diode for the 5 uA reference
@@ -38,6 +38,12 @@ XMinfb nb fbin tail tail sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 p
 XMloada na na vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ diode load, pole well above 20 MHz
 XMloadb nb nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ diode load, pole well above 20 MHz
 
+* vout low: vlow rises to vin once the vref side carries under a quarter of its share, about 140 mV of error
+* on vout, and A3 then holds M4 off. Without it an instance whose floor followed a collapsed vout could sit with
+* M1 and M4 both on and take the pair's current (1 ms ramp, ff hot)
+XMlowsense vlow na vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ copy of the vref side, 5 uA at balance
+XMlowth vlow ib vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1.25 uA threshold
+
 * second stage, drive bounded to 3 times the tail both ways
 XMdown gp nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ pulls gp down, mirror 3 of nb
 XMturn nc na vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ mirror 3 of na
@@ -68,4 +74,5 @@ Cw_hold4 hold4 vss 1f
 Cw_arm2 arm2 vss 1f
 Cw_arm3 arm3 vss 1f
 Cw_arm4 arm4 vss 1f
+Cw_vlow vlow vss 5f
 .ends hs_a1

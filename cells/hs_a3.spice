@@ -1,5 +1,5 @@
 * A3: shunt-loop amplifier with split-range outputs to M4 (gs) and to the pass gate (lift, pull)
-.subckt hs_a3 vin vss ib S R ldo_en vout lift pull gs
+.subckt hs_a3 vin vss ib S R ldo_en vout lift pull gs vlow
 
 * bias from hs_bias, 5 uA, 0.5 uA for each um of an l=4 mirror
 XMbias ib ib vin vin sky130_fd_pr__pfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ diode for the 5 uA reference; l=4 on its mirrors keeps impact ionisation out of them at 5 V
@@ -25,8 +25,8 @@ XMsinkbias nsink pbs vin vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=2 ad=2.32 as=2.3
 XMsinkdiode nsink nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.3 as=0.3 pd=2.6 ps=2.6  $ 2 uA diode, 2 uA for each um of its mirrors
 
 * input pair, S against R, native so it keeps working while vin sags to 1.5 V with S pulled up
-XMtailS tS nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.2 as=1.2 pd=8.6 ps=8.6  $ 8 uA
-XMtailR tR nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.2 as=1.2 pd=8.6 ps=8.6  $ 8 uA
+XMtailS tS nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.4 as=2.4 pd=16.6 ps=16.6  $ 8 uA; its mismatch enters the output as it is, and a larger gate on nsink slows A3 on a 1 us input edge
+XMtailR tR nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.4 as=2.4 pd=16.6 ps=16.6  $ 8 uA
 XRdeg tS tR vss sky130_fd_pr__res_high_po w=1.41 l=106  $ 25 kohm, Gm about 30 uS sets the shunt crossover
 XMinS fS S tS vss sky130_fd_pr__nfet_05v0_nvt w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6  $ native, Vgs near 0.2 V leaves the tail its headroom
 XMinR fR R tR vss sky130_fd_pr__nfet_05v0_nvt w=20 l=2 ad=5.8 as=5.8 pd=40.6 ps=40.6  $ matched to the S side
@@ -41,8 +41,8 @@ XMcascbias pcasc nsink vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.3 as=0.
 XMcascdiode pcasc pcasc vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.3 as=0.3 pd=2.6 ps=2.6  $ Vov near 0.4 V leaves 0.25 V on the sources
 XMcascS gs pcasc fS vin sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 ad=4.6 as=4.6 pd=32.6 ps=32.6  $ output cascode
 XMcascR oR pcasc fR vin sky130_fd_pr__pfet_g5v0d10v5 w=16 l=1 ad=4.6 as=4.6 pd=32.6 ps=32.6  $ diode-side cascode
-XMbotR oR oR vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.2 as=1.2 pd=8.6 ps=8.6  $ 8 uA mirror diode
-XMbotS gs oR vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.2 as=1.2 pd=8.6 ps=8.6  $ matched to the diode
+XMbotR oR oR vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=8 ad=4.6 as=4.6 pd=32.6 ps=32.6  $ 8 uA mirror diode; 128 um2, at 8 um2 it set most of the split between two instances
+XMbotS gs oR vss vss sky130_fd_pr__nfet_g5v0d10v5 w=16 l=8 ad=4.6 as=4.6 pd=32.6 ps=32.6  $ matched to the diode
 
 * integrator at gs with a zero
 XRzero gs gzero vss sky130_fd_pr__res_high_po w=1.41 l=51  $ 12 kohm, zero near 5.5 MHz; at no load the loop crosses on this plateau near 5 MHz
@@ -96,6 +96,9 @@ XMbstth bx pbs vin vin sky130_fd_pr__pfet_g5v0d10v5 w=32 l=2 ad=9.28 as=9.28 pd=
 XMbstdiode bx bx vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ carries the excess, 2 uA at most
 XMbsten bs vout vin vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ enable, off on the floor where vin is close to vout
 XMbst gs bx bs vin sky130_fd_pr__pfet_g5v0d10v5 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ times 6; times 8 lets one instance of the pair grab 4.8 mA on the 1 ms ramp at ff hot
+
+* M4 held off while A1 reports vout well below its target
+XMgsoff gs vlow vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ outruns the 16 uA that A3 can put into gs
 
 * M4 bleed in LDO mode
 XMbleedsrc bleed ib vin vin sky130_fd_pr__pfet_g5v0d10v5 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 3 uA

@@ -1,5 +1,5 @@
 * Drain equaliser: Mq passes M5's current into S, its gate driven so that M5's drain follows M1's
-.subckt hs_sense vin vss ib d1 d5 S vfl
+.subckt hs_sense vin vss ib d1 d5 S R Rtop Rfloor
 
 * bias from the 5 uA sink
 XMref pbias pbias vin vin sky130_fd_pr__pfet_g5v0d10v5 w=56 l=18 nf=4 ad=16.24 as=16.24 pd=112.58 ps=112.58  $ four fold units, Vov 0.3 V keeps the fold offset low
@@ -23,6 +23,12 @@ XMclamp vss cb d1f d1f sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8
 * floor reference, one Vsg under M1's drain
 XMfdiode vfl vfl d1 d1 sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 nf=4 ad=14.5 as=14.5 pd=108 ps=108  $ the floor PMOS's unit at about a tenth of its current density, so the floor sits n Ut ln(ratio) over vout and gains offset when hot
 XMfsink vfl nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 0.55 uA
+
+* input floor in series with R3, between its two parts. Below the line the two devices saturate and hold
+* Rtop at the higher of Vgs6 + Vsg and vout + n Ut ln(ratio), so Iref = (Vin - Rtop)/R3a falls away steeply
+* and the input stays at the larger of the line and the floor
+XMfloorgs Rmid R Rtop Rtop sky130_fd_pr__pfet_g5v0d10v5 w=200 l=1 nf=8 ad=29 as=29 pd=216 ps=216  $ floor near Vgs6 + Vsg while vout is still low, wide so it is in deep triode on the line
+XMfloor Rfloor vfl Rmid Rmid sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 nf=4 ad=14.5 as=14.5 pd=108 ps=108  $ floor just over vout, placed next to its reference diode; wide for a sharp knee
 
 * input pair, d5 on the mirror side
 XMinl foldl d5 tail vss sky130_fd_pr__nfet_g5v0d10v5 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ weak inversion, 0.65 mV sigma, larger costs phase margin
@@ -52,4 +58,6 @@ Cw_mirror mirror vss 3f
 Cw_eq eq vss 5f
 Cw_ctop ctop vss 3f
 Cw_cb cb vss 3f
+Cw_Rmid Rmid vss 10f
+Cw_vfl vfl vss 5f
 .ends hs_sense

@@ -53,76 +53,114 @@ the point where A1 and A3 work. Its diodes are wide, so it conducts under the fl
 
 ## Results
 
-Every figure below is from the schematic (transistors of the leaf cells, estimated wire loads, no layout yet),
-taken from `bash .ci/run` (which runs `signoff run signoff/humshunt.toml`) on a clean clone of commit a59be5c on
-2026-12-22, 522 s on 8 cores. "Worst" is over the five corners of the specification (tt, ss and ff at -40 and
-105 C, resistors and capacitors moving with the transistors) and, where the row asks for it, over 8 fixed-seed
-mismatch samples.
+Every whole-circuit figure below simulates the drawn power stage hs_core from its extracted netlist (capacitance
+only, fingers merged) with the other four cells as schematics (transistors, estimated wire loads); the table
+marks this "extracted core". core_ratio is hs_core's extracted netlist alone. The figures are taken from
+`bash .ci/run` (which runs `signoff run` on `signoff/humshunt.toml` and `signoff/core.toml`) on a clean clone of
+commit CICOMMIT on 2026-12-22, CISECONDS s on 8 cores. "Worst" is over the five corners of the specification (tt, ss
+and ff at -40 and 105 C, resistors and capacitors moving with the transistors) and, where the row asks for it, over
+8 fixed-seed mismatch samples.
 
-| Row | Limit | Worst | At | Status |
-|---|---|---|---|---|
-| function_typ, function: Vout in shunt-LDO (3 mA, 1 mA load) and LDO mode | 1.746 to 1.854 V | 1.7997 to 1.8023 V | ff_hot | met |
-| function_mismatch (own): the same, 8 samples at tt | 1.746 to 1.854 V | 1.7855 to 1.8086 V | tt, sample 6 | met |
-| output: Vout over 2.5 to 4 mA and 0 to 2 mA | 1.746 to 1.854 V | 1.7996 to 1.8015 V | ff_hot | met |
-| ohmic: dVin/dIin from 2.5 to 4 mA | 600 to 1000 ohm | 631.7 to 920.4 ohm | ff_cold | met |
-| ohmic_mismatch (own): the same, 8 samples at tt | 600 to 1000 ohm | 757.6 to 797.1 ohm | tt, sample 2 | met |
-| sharing_split: larger share at 6 mA | 55 % | 54.2 % | ff_cold, sample 2 | met |
-| sharing_ramp: peak of either instance in the 1 us ramp to 6 mA | 4.0 mA | 3.93 mA | ff_cold, sample 4 | met |
-| sharing_vout_1v8, sharing_vout_1v2 (own): both outputs of the pair | within 3 % | 1.7997 to 1.8012, 1.1997 to 1.2013 V | ff_hot | met |
-| stability_ldo: LDO loop, fb probe | 45 deg | 68.0 deg | ff_hot | met |
-| stability_shunt: shunt loop, lift and pull | 45 deg | 59.9 deg | ff_hot | met |
-| stability_inner (own): d1 probe | 45 deg | 77.5 deg | ff_hot | met |
-| startup_settle: within 2 % of 2·Vref | 50 us | 9.35 us | ss_cold | met |
-| startup_vin: peak Vin | 4.5 V | 3.72 V | ss_hot | met |
-| startup_final, startup_final_1v2, startup_late_reference (own) | 2·Vref ± 3 % | 1.7997 to 1.8033 V, 1.1998 to 1.2013 V | ff_hot | met |
-| startup_peak (own): 1.8 V outputs | 1.854 V | 1.828 V | ff_hot | met |
-| startup_overshoot_1v2 (own): unloaded 1.2 V output | 3 % | 2.08 % | ss_hot | met |
-| startup_dropout_peak (own): Vout after a 5 us input dropout | 1.854 V | 2.58 V (1.80 to 1.81 V at tt, ss_cold, ff_cold) | ss_hot | missed, pending |
-| belowrange_ripple (own): Vin ripple at 1.0, 1.5 and 2.0 mA | 20 mV | 0.001 mV | all | met |
-| belowrange_ripple_light (own): the same at 0.5 mA | 20 mV | 1183 mV (held at ss_cold, ff_cold) | ss_hot | missed, pending |
-| slowramp_peak (own): pair on a 1 ms ramp to 6 mA | 4.0 mA | 3.21 mA | ss_hot | met |
-| slowramp_split (own): split after the 1 ms ramp | 55 % | 50.3 % | ff_hot | met |
-| loadstep: 0.2 to 2 mA undershoot | 150 mV | 32.8 mV | ss_cold | met |
-| overhead: input current past M4 and the load, 4 mA in | 300 uA | 239.7 uA | tt | met |
-| bias_startup: reference current after 1 us and 100 us ramps | 1 to 20 uA | 2.91 to 8.99 uA | ss_cold, ff_hot | met |
-| bias_startup_time (own) | 20 us | 9.4 us | ff_hot | met |
-| equaliser_tracking (own): abs(d5 - d1) | 5 mV | 1.30 mV | ss_hot | met |
-| model_vin: model against transistors | 50 mV | none | | not built, pending |
-| psrr (stretch): LDO mode at 10 kHz | 40 dB | 39.9 dB | ss_cold | missed, gates nothing |
-| drift (stretch): Vout from -40 to 105 C, 11 temperatures | 100 ppm/C | 5.8 ppm/C | ff_cold | met |
+| Row | Limit | Worst | At | Source | Status |
+|---|---|---|---|---|---|
+| function_typ, function: Vout in shunt-LDO (3 mA, 1 mA load) and LDO mode | 1.746 to 1.854 V | 1.7997 to 1.8023 V | ss_cold, ff_hot | extracted core | met |
+| function_mismatch (own): the same, 8 samples at tt | 1.746 to 1.854 V | 1.7855 to 1.8115 V | tt, samples 2 and 5 | extracted core | met |
+| output: Vout over 2.5 to 4 mA and 0 to 2 mA | 1.746 to 1.854 V | 1.7996 to 1.8015 V | ss_cold, ff_hot | extracted core | met |
+| ohmic: dVin/dIin from 2.5 to 4 mA | 600 to 1000 ohm | 648.5 to 925.6 ohm | ff_cold, ss_hot | extracted core | met |
+| ohmic_mismatch (own): the same, 8 samples at tt | 600 to 1000 ohm | 757.7 to 815.1 ohm | tt, samples 4 and 2 | extracted core | met |
+| sharing_split: larger share at 6 mA | 55 % | 53.3 % | ff_cold, sample 8 | extracted core | met |
+| sharing_ramp: peak of either instance in the 1 us ramp to 6 mA | 4.0 mA | 3.84 mA | ff_cold, sample 5 | extracted core | met |
+| sharing_vout_1v8, sharing_vout_1v2 (own): both outputs of the pair | within 3 % | 1.7997 to 1.8012, 1.1998 to 1.2013 V | ss_cold, ff_hot | extracted core | met |
+| stability_ldo: LDO loop, fb probe | 45 deg | 68.0 deg | ff_hot | extracted core | met |
+| stability_shunt: shunt loop, lift and pull | 45 deg | 51.6 deg | ff_hot | extracted core | met |
+| stability_inner (own): d1 probe | 45 deg | 78.1 deg | ff_hot | extracted core | met |
+| startup_settle: within 2 % of 2·Vref | 50 us | 9.35 us | ss_cold | extracted core | met |
+| startup_vin: peak Vin | 4.5 V | 3.70 V | ss_cold | extracted core | met |
+| startup_final, startup_final_1v2, startup_late_reference (own) | 2·Vref ± 3 % | 1.7997 to 1.8033 V, 1.1998 to 1.2013 V | ss_cold, ff_hot | extracted core | met |
+| startup_peak (own): 1.8 V outputs | 1.854 V | 1.831 V | ff_hot | extracted core | met |
+| startup_overshoot_1v2 (own): unloaded 1.2 V output | 3 % | 2.25 % | ss_hot | extracted core | met |
+| startup_dropout_peak (own): Vout after a 5 us input dropout | 1.854 V | 2.03 V (1.80 to 1.82 V at tt, ss_cold, ff_cold; 1.94 V at ff_hot) | ss_hot | extracted core | missed, pending |
+| belowrange_ripple (own): Vin ripple at 1.0, 1.5 and 2.0 mA | 20 mV | 0.001 mV | tt | extracted core | met |
+| belowrange_ripple_light (own): the same at 0.5 mA | 20 mV | 262 mV (199 at ff_hot, 177 at ff_cold; held at ss_cold and ss_hot) | tt | extracted core | missed, pending |
+| slowramp_peak (own): pair on a 1 ms ramp to 6 mA | 4.0 mA | 3.53 mA | ff_hot | extracted core | met |
+| slowramp_split (own): split after the 1 ms ramp | 55 % | 50.2 % | ff_hot | extracted core | met |
+| loadstep: 0.2 to 2 mA undershoot | 150 mV | 33.8 mV | ss_cold | extracted core | met |
+| overhead: input current past M4 and the load, 4 mA in | 300 uA | 242.2 uA | tt | extracted core | met |
+| bias_startup: reference current after 1 us and 100 us ramps | 1 to 20 uA | 2.91 to 8.99 uA | ss_cold, ff_hot | schematic (hs_bias alone) | met |
+| bias_startup_time (own) | 20 us | 9.4 us | ff_hot | schematic (hs_bias alone) | met |
+| equaliser_tracking (own): abs(d5 - d1) | 5 mV | 1.30 mV | ss_hot | schematic (hs_sense with M1, M5, R3, M6 and M7 copied round it) | met |
+| core_ratio (own, signoff/core.toml): M1:M5 with equal drains at 2.5 and 4 mA | 199.6 to 200.4 | 200.0 | every corner | extracted hs_core | met |
+| model_vin: model against transistors | 50 mV | none | | | not built, pending |
+| psrr (stretch): LDO mode at 10 kHz | 40 dB | 39.8 dB | ss_cold | extracted core | missed, gates nothing |
+| drift (stretch): Vout from -40 to 105 C, 11 temperatures | 100 ppm/C | 5.8 ppm/C | ff_hot | extracted core | met |
 
-The margins of the sharing rows are thin. `make mismatch` (100 samples of sharing, 30 of function and ohmic, at tt
-only, run on commit eff0fe5, where only the pending list differed from the commit) reached a share of 54.78 %, a ramp peak of 3.95 mA and a Vout sigma of 7.3 mV, all
-from the schematic. The design review's aims of 53 % and 6 mV are not reached, and a deeper run at ff_cold would
-likely cross 4 mA on the ramp. These stand in `signoff/pending` as open items of our own.
+The sharing margins were thin on the schematic core. `make mismatch` (100 samples of sharing, 30 of function and
+ohmic, at tt only, on commit eff0fe5, before the core was drawn and before A3's input tails and bottom mirror were
+enlarged) reached a share of 54.78 %, a ramp peak of 3.95 mA and a Vout sigma of 7.3 mV, all from the schematic. It
+has not been repeated on the present cells. The design review's aims of 53 % and 6 mV stand in `signoff/pending`
+as open items of our own.
 
 The open items, with their reasons, are in `signoff/pending`, which CI prints. The crossings of the
 specification's ranges and the deeper mismatch runs are make targets outside CI, recorded in `doc/crossings.md`
 and `doc/mismatch.md`. The regulator has no logic: `ldo_en` is a static strap, so there is no logic bench, flow or
 logic fault.
 
-Not built yet: the drawn core and its configuration of kind analog, the real-number model, the layout fault and
-the circuit fault on the model. Seven native devices (A3's input, veto and boost pairs, the equaliser's Mq) stay after
+Not built yet: the real-number model and the circuit fault on the model. Seven native devices (A3's input, veto and boost pairs, the equaliser's Mq) stay after
 three recorded attempts each to replace them.
+
+## Layout
+
+The power stage hs_core (M1, M5, R3, M6, M7 and M4) is drawn by `layout/core.py` with klayout.db, one script a
+block: `layout/pass_array.py`, `layout/reference.py` and `layout/shunt.py`. `make gds` writes
+`build/gds/hs_core.gds`, and no GDS is committed. The core is 177.8 by 79.4 um (14124 um2, the area that
+signoff prints), against the plan's estimate of about 180 by 120 um.
+
+![hs_core layout](doc/hs_core_layout.png)
+
+| Block | Drawing |
+|---|---|
+| M1 and M5 | One array of 7 rows of 62 fingers, each 5 um wide at L = 1.2 um, every finger the same way round. M5 is one two-finger device with its own drain at the centre of the middle row, so M1 (400 fingers) and M5 share one centroid. Two dummies end every row (four in the middle row). An n-tap ring and two n-tap strips on vin, and a p-tap ring on vss outside. |
+| R3 | Twelve res_high_po segments of 55 um at w = 1.41 um, two from vin to Rtop and ten from Rfloor to R, with a dummy segment at each side |
+| M6 and M7 | Four fingers of 15 um each, in the order M6 M6 M7 M7 M7 M7 M6 M6, with a dummy at each end |
+| M4 | 20 fingers of 10 um at L = 0.6 um with a dummy at each end. Its source is pgnd, which never taps the substrate; its ring is on vss. |
+
+The vin buses are wide enough that M5's source sits 0.10 mV from the mean of M1's at 4 mA (an estimate from the
+sheet resistance of met2, printed by `layout/core.py`). Every block keeps met4 free, and the top cell joins vin and
+vss over the blocks in met4.
+
+`signoff/core.toml` (kind analog) holds hs_core alone to zero DRC errors in KLayout's and Magic's rules, an LVS
+match, and the row core_ratio: the M1:M5 current ratio with both drains at 1.8 V, at 2.5 and 4 mA in M1, from the
+extracted netlist at every corner. The planted layout fault (`tests/faults/array_middle_dummies.patch`) gives the
+middle row the same two end dummies as the others, which passes DRC and LVS (sizes within 1 %) but gives M1 404
+units, and core_ratio reads 202 at every corner.
+
+`signoff/humshunt.toml` gives hs_core its layout and the netlist that `make gds` extracts (capacitance only). Magic
+writes each finger as its own device, and 480 devices made the whole-circuit transients several times slower, so
+`layout/merge_fingers.py` merges the parallel fingers into multi-finger devices with their junctions summed, drops
+the dummies and keeps every capacitor. signoff checks that this netlist matches the schematic.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command of this workplace (`signoff help`). Only a last line of
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means everything that failed is on the pending list. The locked
 corners and limits are copied unchanged into `signoff/humshunt.limits.toml`; `signoff/humshunt.toml` adds the
-cells, benches, our own rows and the planted fault.
+cells, benches, our own rows and the planted circuit fault (`tests/faults/divider_unequal.patch`, caught by
+function_typ). `signoff/core.toml` holds the drawn core and its planted layout fault.
 
 ## Running it
 
 | Command | What it does |
 |---|---|
-| `make test` | Unit tests (pytest), then `signoff run` on every configuration in `signoff/`, then prints the open items. This is what CI runs, through `.ci/run`. |
+| `make test` | Unit tests (pytest), `make gds`, then `signoff run` on every configuration in `signoff/`, then prints the open items. This is what CI runs, through `.ci/run`. |
+| `make gds` | Draws hs_core into `build/gds/hs_core.gds`, extracts it and merges its fingers into `build/extracted/hs_core_merged.spice` |
+| `make plots` | Redraws the layout picture `doc/hs_core_layout.png` |
 | `make sim` | The regulator's benches at the typical corner, one table row a bench |
 | `make crossings` | The short benches at four crossings of process, temperature, supply and passives, written to `doc/crossings.md` |
 | `make mismatch` | Fixed-seed mismatch at tt (100 samples of sharing, 30 of function and ohmic), written to `doc/mismatch.md` |
 | `signoff sim signoff/humshunt.toml BENCH --corner tt` | One bench at one corner, while designing |
 
-The tools are ngspice, the sky130A kit under `$PDK_ROOT`, Python 3 with numpy and pytest, and `signoff`.
+The tools are ngspice, Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`), the sky130A kit under
+`$PDK_ROOT`, Python 3 with numpy and pytest, and `signoff`.
 
 ## Layout of the repository
 
@@ -131,5 +169,6 @@ The tools are ngspice, the sky130A kit under `$PDK_ROOT`, Python 3 with numpy an
 | `cells/` | One subcircuit a file: `hs_bias`, `hs_a1`, `hs_a3`, `hs_sense`, `hs_core`, and the top `humshunt` that wires them |
 | `benches/` | ngspice testbenches, the shared application circuit, and the stability bench with its loop-gain measurement |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
-| `tests/` | Unit tests, the known loop they simulate (`tests/cases/`) and the planted fault (`tests/faults/`) |
+| `layout/` | The klayout.db scripts that draw hs_core, the finger merge of its extracted netlist, and the layout picture |
+| `tests/` | Unit tests, their inputs (`tests/cases/`) and the planted faults (`tests/faults/`) |
 | `doc/` | The design review table, the notes on design failures, and the crossing and mismatch records |

@@ -220,3 +220,36 @@ drive there. Three attempts, each on the start-up bench's dropout case at ff_hot
    still fully on when the input returns.
 The return needs M1 held off from an absolute supply threshold that sits above 1.1 V at ff_hot and under the
 2.0 V floor at ss_cold, which a Vsg + Vgs detector does not give. None of the three was kept.
+
+## Whole-circuit runs with the extracted core
+The first whole-circuit run with Magic's netlist of hs_core had finished only the function and sharing benches
+after 16 minutes, against 8 minutes for every bench on the schematic. Magic writes each of M1's 400 fingers, the
+32 dummies and M4's 20 fingers as devices of their own, and every transient then evaluates some 480 devices per
+instance instead of a handful. `make gds` now merges the parallel fingers of the extracted netlist into
+multi-finger devices with their junction areas summed and drops the shorted dummies, keeping every capacitor, and
+signoff/humshunt.toml simulates that netlist.
+The stability bench read M4's current from its device name, which the extracted netlist renames, and every case
+stopped. It now reads the current in M4's own ground pgnd, at the operating point before the AC runs.
+
+## Split between instances with the extracted core
+With the extracted core the eighth mismatch sample of the sharing bench gave a share of 55.2 to 56.0 % at every
+corner and 4.07 mA on the ramp at ff_cold. The extracted netlist lists its devices in another order, so each sample
+draws other values, and the thin margin of the split (54.78 % worst of 100 samples at tt) showed as a miss. A3's
+input tails and its bottom mirror (w=4 l=2, 8 um2 each) set most of it: their current mismatch enters A3's output
+undivided, about 12 mV referred to S against R for 2 sigma of mismatch. On the same 8 samples at ff_cold
+(schematic cells round the extracted core):
+1. tails and bottom mirror at w=8 l=4: 54.3 %, ramp 3.99 mA
+2. both at w=16 l=8: 53.9 %, but the ramp reached 4.41 mA, because the tails load the switched bias line nsink
+   and A3 wakes later on the 1 us edge
+3. bottom mirror alone at w=16 l=8: 54.6 %, ramp 3.91 mA
+4. tails at w=8 l=4 and bottom mirror at w=16 l=8: 54.0 %, ramp 3.89 mA, which is kept.
+
+## Collapsed floor on the 1 ms ramp at ff_hot
+The larger tails and bottom mirror made one instance of the 1 ms pair ramp take 4.40 mA at ff_hot (schematic
+cells round the extracted core). Near its floor the unloaded 1.8 V instance dipped, its vout fell to 1.0 V, and
+the floor, which follows vout, fell with it to about 1.1 V at 2 mA. A3 then regulated the input on that low floor
+with M4 sinking M1's whole current while A1 held M1 fully on, so the instance sat on a line below its neighbour's
+for 80 us and took most of the current. Any change of A3's tails or mirror moved this state in or out (4.35 to
+4.72 mA over three variants). A1 now reports vout more than about 140 mV under its target (a copy of the vref
+side of its input pair against a quarter of its share), and A3 then holds M4's gate down, so M1's current charges
+vout and the floor rises with it. The ramp peaks at 3.53 mA at ff_hot in the same scratch run.
