@@ -60,7 +60,7 @@ crossings: gds
 	@$(MAKE) --no-print-directory -j 2 $(CROSSING_RUNS)
 	@{ sed -n '1,/^## Results/p' doc/crossings.md; \
 	  echo; \
-	  echo "Run of $$(date -u +%Y-%m-%d) on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells benches signoff || echo ' with uncommitted changes'). Every figure is from the schematic."; \
+	  echo "Run of $$(date -u +%Y-%m-%d) on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells benches signoff || echo ' with uncommitted changes'). Every figure is from the schematic cells round the extracted core."; \
 	  echo; \
 	  echo "| Bench | Crossing | Figures (schematic) | Rows (schematic) |"; \
 	  echo "|---|---|---|---|"; \
@@ -92,7 +92,7 @@ mismatch: gds
 	done
 	@{ sed -n '1,/^## Results/p' doc/mismatch.md; \
 	  echo; \
-	  echo "Run of $$(date -u +%Y-%m-%d) on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells benches signoff || echo ' with uncommitted changes'), at tt on $(MISMATCH_JOBS) cores. Every figure is from the schematic."; \
+	  echo "Run of $$(date -u +%Y-%m-%d) on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells benches signoff || echo ' with uncommitted changes'), at tt on $(MISMATCH_JOBS) cores. Every figure is from the schematic cells round the extracted core."; \
 	  if [ $(SHARING_SAMPLES) -lt $(SHARING_SAMPLES_FULL) ] || [ $(MISMATCH_SAMPLES) -lt $(MISMATCH_SAMPLES_FULL) ]; then \
 	    echo "This is a short run. The full one takes $(SHARING_SAMPLES_FULL) samples of sharing and $(MISMATCH_SAMPLES_FULL) of function and ohmic."; \
 	  fi; \

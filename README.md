@@ -94,11 +94,10 @@ and ff at -40 and 105 C, resistors and capacitors moving with the transistors) a
 | psrr (stretch): LDO mode at 10 kHz | 40 dB | 39.8 dB | ss_cold | extracted core | missed, gates nothing |
 | drift (stretch): Vout from -40 to 105 C, 11 temperatures | 100 ppm/C | 5.8 ppm/C | ff_hot | extracted core | met |
 
-The sharing margins were thin on the schematic core. `make mismatch` (100 samples of sharing, 30 of function and
-ohmic, at tt only, on commit eff0fe5, before the core was drawn and before A3's input tails and bottom mirror were
-enlarged) reached a share of 54.78 %, a ramp peak of 3.95 mA and a Vout sigma of 7.3 mV, all from the schematic. It
-has not been repeated on the present cells. The design review's aims of 53 % and 6 mV stand in `signoff/pending`
-as open items of our own.
+`make mismatch` (100 samples of sharing, 30 of function and ohmic, at tt only, on commit a1c32af) reached a share of
+54.84 % (sigma 0.89 %), a ramp peak of 3.82 mA, a Vout sigma of 7.2 mV and Rin from 734.7 to 823.5 ohm, all with the
+extracted core. The design review's aims of 53 % and 6 mV are not reached and stand in `signoff/pending` as open
+items of our own. `make crossings` on the same commit is recorded in `doc/crossings.md`.
 
 The open items, with their reasons, are in `signoff/pending`, which CI prints. The crossings of the
 specification's ranges and the deeper mismatch runs are make targets outside CI, recorded in `doc/crossings.md`

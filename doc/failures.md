@@ -243,6 +243,8 @@ undivided, about 12 mV referred to S against R for 2 sigma of mismatch. On the s
    and A3 wakes later on the 1 us edge
 3. bottom mirror alone at w=16 l=8: 54.6 %, ramp 3.91 mA
 4. tails at w=8 l=4 and bottom mirror at w=16 l=8: 54.0 %, ramp 3.89 mA, which is kept.
+Over 100 samples at tt the sigma of the share fell from 1.01 to 0.89 %, but the worst sample still reached 54.84 %
+(make mismatch), so the remaining spread comes from other devices as well.
 
 ## Collapsed floor on the 1 ms ramp at ff_hot
 The larger tails and bottom mirror made one instance of the 1 ms pair ramp take 4.40 mA at ff_hot (schematic

@@ -24,10 +24,10 @@ build/mismatch/BENCH.txt.
 
 ## Results
 
-Run of 2026-12-22 on commit eff0fe5 with uncommitted changes, at tt on 6 cores. Every figure is from the schematic.
+Run of 2026-12-22 on commit a1c32af with uncommitted changes, at tt on 6 cores. Every figure is from the schematic cells round the extracted core.
 
 | Bench | Samples | Seconds | Figures over the samples (schematic) | Rows (schematic) |
 |---|---|---|---|---|
-| sharing | 100 | 849 | ia=0.0027117..0.003272(sigma 0.000104), ib=0.0027251..0.0032853(sigma 0.000104), share_max_pct=50.009..54.783(sigma 1.01), va=1.7779..1.8221(sigma 0.00739), vb=1.1808..1.2204(sigma 0.0077), vout_1v8_v=1.7778..1.8221(sigma 0.00739), vout_1v2_v=1.1808..1.2204(sigma 0.0077), peaka=0.0029232..0.0039506(sigma 0.000196), peakb=0.0028286..0.0039194(sigma 0.000226), ramp_peak_ma=2.8286..3.9506(sigma 0.212) | sharing_split, met on the schematic: 54.7827 % (at most 55) at tt sample 26<br>sharing_ramp, met on the schematic: 3.9506 mA (at most 4) at tt sample 49<br>sharing_vout_1v8, met on the schematic: 1.80016 V (at least 1.746, at most 1.854) at tt<br>sharing_vout_1v2, met on the schematic: 1.20021 V (at least 1.164, at most 1.236) at tt |
-| function | 30 | 39 | vout_shunt=1.7871..1.8125(sigma 0.00658), vout_ldo=1.7833..1.8164(sigma 0.00806), vout_v=1.7833..1.8164(sigma 0.0073) | function_typ, met on the schematic: 1.80078 V (at least 1.746, at most 1.854) at tt<br>function, met on the schematic: 1.80078 V (at least 1.746, at most 1.854) at tt<br>function_mismatch, met on the schematic: 1.78333 V (at least 1.746, at most 1.854) at tt sample 10 |
-| ohmic | 30 | 116 | vlevel=2.3448..4.055(sigma 0.399), ilevel=0.0024971..0.0039965(sigma 0.0005), rin_ohm=739.9..816.96(sigma 9.96) | ohmic, met on the schematic: 770.603 ohm (at least 600, at most 1000) at tt<br>ohmic_mismatch, met on the schematic: 739.902 ohm (at least 600, at most 1000) at tt sample 10 |
+| sharing | 100 | 625 | ia=0.0027082..0.003275(sigma 8.86e-05), ib=0.0027219..0.0032887(sigma 8.86e-05), share_max_pct=50.011..54.84(sigma 0.889), va=1.7776..1.8244(sigma 0.00789), vb=1.1819..1.221(sigma 0.0076), vout_1v8_v=1.7775..1.8244(sigma 0.00789), vout_1v2_v=1.1819..1.221(sigma 0.0076), peaka=0.0029118..0.0037742(sigma 0.000159), peakb=0.002843..0.0038197(sigma 0.00018), ramp_peak_ma=2.843..3.8197(sigma 0.17) | sharing_split, met on the schematic: 54.8405 % (at most 55) at tt sample 96<br>sharing_ramp, met on the schematic: 3.81971 mA (at most 4) at tt sample 24<br>sharing_vout_1v8, met on the schematic: 1.80016 V (at least 1.746, at most 1.854) at tt<br>sharing_vout_1v2, met on the schematic: 1.20021 V (at least 1.164, at most 1.236) at tt |
+| function | 30 | 34 | vout_shunt=1.7878..1.8188(sigma 0.00712), vout_ldo=1.7839..1.8115(sigma 0.00736), vout_v=1.7839..1.8188(sigma 0.00718) | function_typ, met on the schematic: 1.80078 V (at least 1.746, at most 1.854) at tt<br>function, met on the schematic: 1.80078 V (at least 1.746, at most 1.854) at tt<br>function_mismatch, met on the schematic: 1.81876 V (at least 1.746, at most 1.854) at tt sample 27 |
+| ohmic | 30 | 98 | vlevel=2.3508..4.1732(sigma 0.408), ilevel=0.002497..0.0039965(sigma 0.0005), rin_ohm=734.66..823.45(sigma 12) | ohmic, met on the schematic: 785.944 ohm (at least 600, at most 1000) at tt<br>ohmic_mismatch, met on the schematic: 734.657 ohm (at least 600, at most 1000) at tt sample 29 |
