@@ -5,7 +5,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from common import box, label  # noqa: E402
+from common import box, cut_array, label  # noqa: E402
 import pass_array  # noqa: E402
 import reference  # noqa: E402
 import shunt  # noqa: E402
@@ -17,26 +17,8 @@ PASS_ORIGIN = (0.0, 17.0)
 REFERENCE_ORIGIN = (130.0, 17.0)
 SHUNT_ORIGIN = (60.0, 0.0)
 
-# via3 cut, spacing and enclosures
-VIA3 = 0.2
-VIA3_SPACE = 0.3
-VIA3_MARGIN = 0.2
-
-
-def via3_field(cell, area):
-    """Fills the overlap of a met3 pad and a met4 strap with via3 cuts."""
-    pitch = VIA3 + VIA3_SPACE
-    left, bottom = area.left + VIA3_MARGIN, area.bottom + VIA3_MARGIN
-    columns = int((area.right - VIA3_MARGIN - left - VIA3) / pitch) + 1
-    rows = int((area.top - VIA3_MARGIN - bottom - VIA3) / pitch) + 1
-    spare_x = area.right - VIA3_MARGIN - left - (columns - 1) * pitch - VIA3
-    spare_y = area.top - VIA3_MARGIN - bottom - (rows - 1) * pitch - VIA3
-    left = round((left + spare_x / 2) * 200) / 200
-    bottom = round((bottom + spare_y / 2) * 200) / 200
-    for column in range(columns):
-        for row in range(rows):
-            x, y = left + column * pitch, bottom + row * pitch
-            box(cell, "via3", x, y, x + VIA3, y + VIA3)
+# via3 cut, spacing and enclosure
+VIA3 = (0.2, 0.3, 0.2)
 
 
 def strap(cell, pads, path):
@@ -46,7 +28,7 @@ def strap(cell, pads, path):
         for pad in pads:
             overlap = metal & pad
             if not overlap.empty() and overlap.width() >= 1 and overlap.height() >= 1:
-                via3_field(cell, overlap)
+                cut_array(cell, "via3", overlap.left, overlap.bottom, overlap.right, overlap.top, *VIA3)
 
 
 def main():

@@ -6,7 +6,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from common import box, label  # noqa: E402
+from common import box, cut_array, ring  # noqa: E402
 
 # finger array
 GATE_LENGTH = 1.2
@@ -39,32 +39,8 @@ def row_offset(row):
     return row * ROW_PITCH + TAP_GAP_EXTRA * sum(1 for gap in TAP_GAPS if gap < row)
 
 
-def grid(value):
-    return round(value / 0.005) * 0.005
-
-
 def cuts(cell, name, x1, y1, x2, y2, cut, margin):
-    """Centred array of square cuts inside a box, kept `margin` from its edges."""
-    size, space = cut
-    step = size + space
-    columns = math.floor((x2 - x1 - 2 * margin - size) / step + 1e-6) + 1
-    rows = math.floor((y2 - y1 - 2 * margin - size) / step + 1e-6) + 1
-    if columns < 1 or rows < 1:
-        raise ValueError(f"no room for {name} in {x1},{y1},{x2},{y2}")
-    left = grid(x1 + (x2 - x1 - (columns * size + (columns - 1) * space)) / 2)
-    bottom = grid(y1 + (y2 - y1 - (rows * size + (rows - 1) * space)) / 2)
-    for column in range(columns):
-        for row in range(rows):
-            x = left + column * step
-            y = bottom + row * step
-            box(cell, name, x, y, x + size, y + size)
-
-
-def ring(cell, name, left, bottom, right, top, width):
-    box(cell, name, left, bottom, right, bottom + width)
-    box(cell, name, left, top - width, right, top)
-    box(cell, name, left, bottom, left + width, top)
-    box(cell, name, right - width, bottom, right, top)
+    cut_array(cell, name, x1, y1, x2, y2, cut[0], cut[1], margin)
 
 
 def tap_ring(cell, implant, left, bottom, right, top, width=0.6):

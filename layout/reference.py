@@ -13,9 +13,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from common import layer  # noqa: E402
-
-GRID = 0.005
+from common import Painter, layer, snap  # noqa: E402
 
 # outer margin and ring
 MARGIN = 0.2
@@ -43,40 +41,12 @@ PAD = 3.0
 PAD_INSET = 0.2
 
 
-def snap(value):
-    return round(value / GRID) * GRID
+def via1(paint, x1, y1, x2, y2):
+    paint.cuts("via1", x1, y1, x2, y2, 0.15, 0.25, 0.085)
 
 
-class Painter:
-    def __init__(self, cell, x0, y0):
-        self.cell = cell
-        self.x0 = x0
-        self.y0 = y0
-
-    def rect(self, name, x1, y1, x2, y2):
-        left, right = sorted((snap(x1 + self.x0), snap(x2 + self.x0)))
-        bottom, top = sorted((snap(y1 + self.y0), snap(y2 + self.y0)))
-        shape = db.DBox(left, bottom, right, top)
-        self.cell.shapes(layer(self.cell.layout(), name)).insert(shape)
-        return shape
-
-    def cuts(self, name, size, pitch, x1, y1, x2, y2):
-        """Centred array of square cuts that fits in the given area."""
-        columns = max(1, int(math.floor((x2 - x1 - size) / pitch + 1e-6)) + 1)
-        rows = max(1, int(math.floor((y2 - y1 - size) / pitch + 1e-6)) + 1)
-        start_x = snap((x1 + x2) / 2 - (columns - 1) * pitch / 2)
-        start_y = snap((y1 + y2) / 2 - (rows - 1) * pitch / 2)
-        for column in range(columns):
-            for row in range(rows):
-                cx = start_x + column * pitch
-                cy = start_y + row * pitch
-                self.rect(name, cx - size / 2, cy - size / 2, cx + size / 2, cy + size / 2)
-
-    def via1(self, x1, y1, x2, y2):
-        self.cuts("via1", 0.15, 0.4, x1 + 0.085, y1 + 0.085, x2 - 0.085, y2 - 0.085)
-
-    def via2(self, x1, y1, x2, y2):
-        self.cuts("via2", 0.2, 0.5, x1 + 0.1, y1 + 0.1, x2 - 0.1, y2 - 0.1)
+def via2(paint, x1, y1, x2, y2):
+    paint.cuts("via2", x1, y1, x2, y2, 0.2, 0.3, 0.1)
 
 
 def draw_ring(paint, width, height, wall_x):
@@ -179,9 +149,9 @@ def draw_mirror(paint, dx0, yd0):
     for index in range(FINGERS + 1):
         cy = yd0 + index * pitch + SD / 2
         strips.append(cy)
-        paint.cuts("licon", 0.17, 0.34, dx0 + 0.2, cy - 0.085, dx1 - 0.2, cy + 0.085)
+        paint.cuts("licon", dx0 + 0.2, cy - 0.085, dx1 - 0.2, cy + 0.085, 0.17, 0.17)
         paint.rect("li", dx0 + 0.12, cy - 0.165, dx1 - 0.12, cy + 0.165)
-        paint.cuts("mcon", 0.17, 0.36, dx0 + 0.25, cy - 0.085, dx1 - 0.25, cy + 0.085)
+        paint.cuts("mcon", dx0 + 0.25, cy - 0.085, dx1 - 0.25, cy + 0.085, 0.17, 0.19)
     return strips, gates
 
 
@@ -231,27 +201,27 @@ def draw(cell, x0, y0):
 
     # vin, top of A1
     x1, y1, x2, y2 = head_m1(centres[2], body_y0, body_y1, True)
-    paint.via1(x1, y1, x2, y2)
+    via1(paint, x1, y1, x2, y2)
     paint.rect("met2", x1, y1, x2, height - 0.1)
     px, py = pad("vin", centres[2] - PAD / 2, True)
-    paint.via2(x1, py, x2, py + PAD)
+    via2(paint, x1, py, x2, py + PAD)
 
     # Rtop, top of A2, runs down over its own segment
     x1, y1, x2, y2 = head_m1(centres[1], body_y0, body_y1, True)
-    paint.via1(x1, y1, x2, y2)
+    via1(paint, x1, y1, x2, y2)
     paint.rect("met2", x1, y1, x2, y2)
     line_x1, line_x2 = centres[1] - 0.4, centres[1] + 0.4
     paint.rect("met2", line_x1, 0.1, line_x2, y2)
     px, py = pad("Rtop", 0.5, False)
     paint.rect("met2", px, 0.1, line_x2, py + PAD)
-    paint.via2(px, py, px + PAD, py + PAD)
+    via2(paint, px, py, px + PAD, py + PAD)
 
     # Rfloor, bottom of B1
     x1, y1, x2, y2 = head_m1(centres[3], body_y0, body_y1, False)
-    paint.via1(x1, y1, x2, y2)
+    via1(paint, x1, y1, x2, y2)
     px, py = pad("Rfloor", centres[3] - PAD / 2, False)
     paint.rect("met2", px, 0.1, px + PAD, y2)
-    paint.via2(px, py, px + PAD, py + PAD)
+    via2(paint, px, py, px + PAD, py + PAD)
 
     # mirror buses
     r_bus = (dx0 - 1.05, dx0 + 4.0)
@@ -263,7 +233,7 @@ def draw(cell, x0, y0):
 
     # R, bottom of B10 over to the R bus
     x1, y1, x2, y2 = head_m1(centres[12], body_y0, body_y1, False)
-    paint.via1(x1, y1, x2, y2)
+    via1(paint, x1, y1, x2, y2)
     paint.rect("met2", x1, y1, r_bus[0] + 0.5, y2)
 
     # gate bar
@@ -271,7 +241,7 @@ def draw(cell, x0, y0):
     bar_y1 = gates[8] + GATE_LENGTH - 0.1
     paint.rect("li", dx0 - 0.93, bar_y0, dx0 - 0.60, bar_y1)
     paint.rect("met1", dx0 - 0.98, bar_y0 - 0.05, dx0 - 0.55, bar_y1 + 0.05)
-    paint.via1(dx0 - 0.98, bar_y0, dx0 - 0.55, bar_y1)
+    via1(paint, dx0 - 0.98, bar_y0, dx0 - 0.55, bar_y1)
 
     # dummy gates onto the ring
     paint.rect("li", dx0 - 0.93, inner_bottom - 0.2, dx0 - 0.60, gates[0] + GATE_LENGTH - 0.1)
@@ -284,16 +254,16 @@ def draw(cell, x0, y0):
         strip_right = right_tap + TAP if net == "vss" else dx1 - 0.1
         paint.rect("met1", dx0 + 0.1, cy - 0.5, strip_right, cy + 0.5)
         bus_x1, bus_x2 = buses[net]
-        paint.via1(max(bus_x1, dx0 + 0.1), cy - 0.5, min(bus_x2, dx1 - 0.1), cy + 0.5)
+        via1(paint, max(bus_x1, dx0 + 0.1), cy - 0.5, min(bus_x2, dx1 - 0.1), cy + 0.5)
 
     # vss bus onto the right side of the ring
-    paint.via1(right_tap, inner_bottom, right_tap + TAP, inner_top)
+    via1(paint, right_tap, inner_bottom, right_tap + TAP, inner_top)
 
     # bottom pads on the buses
     for net, (bus_x1, bus_x2) in (("R", r_bus), ("S", s_bus), ("vss", vss_bus)):
         centre = (bus_x1 + min(bus_x2, width - 0.5)) / 2
         px, py = pad(net, snap(centre - PAD / 2), False)
-        paint.via2(max(px, bus_x1), py, min(px + PAD, bus_x2), py + PAD)
+        via2(paint, max(px, bus_x1), py, min(px + PAD, bus_x2), py + PAD)
 
     pins = {net: [box] for net, box in pins.items()}
     bbox = db.DBox(x0, y0, x0 + snap(width), y0 + snap(height))

@@ -6,9 +6,7 @@ import sys
 import klayout.db as db
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from common import box, layer  # noqa: E402
-
-GRID = 0.005
+from common import Painter, cut_positions, layer  # noqa: E402
 
 # Device
 GATE_LENGTH = 0.6
@@ -49,45 +47,6 @@ VIA1 = (0.15, 0.17, 0.085)
 VIA2 = (0.2, 0.2, 0.085)
 
 
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-def cut_positions(low, high, size, space):
-    """Centred cut origins along one axis between low and high."""
-    count = int(math.floor((high - low - size) / (size + space) + 1e-9)) + 1
-    if count < 1:
-        return []
-    used = count * size + (count - 1) * space
-    start = math.floor((low + (high - low - used) / 2) / GRID) * GRID
-    return [snap(start + index * (size + space)) for index in range(count)]
-
-
-class Block:
-    def __init__(self, cell, x0, y0):
-        self.cell = cell
-        self.x0 = x0
-        self.y0 = y0
-        self.extent = db.DBox()
-
-    def rect(self, name, x1, y1, x2, y2):
-        drawn = box(self.cell, name, snap(self.x0 + x1), snap(self.y0 + y1),
-                    snap(self.x0 + x2), snap(self.y0 + y2))
-        self.extent += drawn
-        return drawn
-
-    def cuts(self, name, x1, y1, x2, y2, size, space, margin=0.0):
-        for x in cut_positions(x1 + margin, x2 - margin, size, space):
-            for y in cut_positions(y1 + margin, y2 - margin, size, space):
-                self.rect(name, x, y, x + size, y + size)
-
-    def ring(self, name, x1, y1, x2, y2, width):
-        self.rect(name, x1, y1, x2, y1 + width)
-        self.rect(name, x1, y2 - width, x2, y2)
-        self.rect(name, x1, y1, x1 + width, y2)
-        self.rect(name, x2 - width, y1, x2, y2)
-
-
 def sd_centre(index):
     return DIFF_X + index * PITCH + SD_LENGTH / 2
 
@@ -103,7 +62,7 @@ def sd_net(index):
 
 
 def draw(cell, x0, y0):
-    block = Block(cell, x0, y0)
+    block = Painter(cell, x0, y0)
 
     # Thick-oxide device area
     block.rect("hvi", *HVI)
