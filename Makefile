@@ -4,9 +4,9 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := function sharing output ohmic stability startup loadstep overhead bias psrr drift sense_block belowrange slowramp
+BENCHES := function sharing output ohmic stability startup loadstep overhead bias psrr drift sense_block belowrange slowramp model
 
-.PHONY: test unit gds plots signoff sim crossings mismatch clean
+.PHONY: test unit gds plots signoff sim crossings mismatch datasheet clean
 
 test: unit gds signoff
 
@@ -23,6 +23,10 @@ gds:
 # the layout picture in doc/
 plots: gds
 	$(PYTHON_EXE) layout/plot.py
+
+# the datasheet's table and curves from the last signoff run in build/signoff, with the model's long records
+datasheet:
+	$(PYTHON) scripts/datasheet.py
 
 # every configuration, whole; only a last line of SIGNOFF PASS is signed off
 signoff:

@@ -29,7 +29,7 @@ xb22 vin22 vb22 vrsb lset2 app_member vknee=0.6
 
 .control
 save i(v.xa00.vpin) i(v.xb00.vpin) i(v.xa20.vpin) i(v.xb20.vpin) i(v.xa02.vpin) i(v.xb02.vpin) i(v.xa22.vpin) i(v.xb22.vpin)
-+ v(va00) v(vb00) v(va20) v(vb20) v(va02) v(vb02) v(va22) v(vb22)
++ v(va00) v(vb00) v(va20) v(vb20) v(va02) v(vb02) v(va22) v(vb22) v(vin00)
 tran 10n 30u
 foreach pair 00 20 02 22
   meas tran ia avg i(v.xa{$pair}.vpin) from=25u to=30u
@@ -51,5 +51,10 @@ foreach pair 00 20 02 22
   echo "ramp_peak_ma = $&peakama"
   echo "ramp_peak_ma = $&peakbma"
 end
+
+* the datasheet's sharing curves, both instances unloaded
+set wr_singlescale
+set wr_vecnames
+wrdata sharing_curves.dat i(v.xa00.vpin) i(v.xb00.vpin) v(va00) v(vb00) v(vin00)
 .endc
 .end

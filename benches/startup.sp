@@ -89,5 +89,10 @@ foreach case low0 low2 late open low12 drop
   let vinpeak = vecmax(v(vin{$case}))
   echo "vin_peak_v = $&vinpeak"
 end
+
+* the datasheet's start-up curves
+set wr_singlescale
+set wr_vecnames
+wrdata startup_curves.dat v(vinlow0) v(voutlow0) v(vinlow2) v(voutlow2) v(voutlow12)
 .endc
 .end
