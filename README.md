@@ -90,7 +90,9 @@ and ff at -40 and 105 C, resistors and capacitors moving with the transistors) a
 | bias_startup_time (own) | 20 us | 9.4 us | ff_hot | schematic (hs_bias alone) | met |
 | equaliser_tracking (own): abs(d5 - d1) | 5 mV | 1.30 mV | ss_hot | schematic (hs_sense with M1, M5, R3, M6 and M7 copied round it) | met |
 | core_ratio (own, signoff/core.toml): M1:M5 with equal drains at 2.5 and 4 mA | 199.6 to 200.4 | 200.0 | every corner | extracted hs_core | met |
-| model_vin: model against transistors | 50 mV | none | | | not built, pending |
+| model_vin: model Vin against the whole circuit's, 2.5 to 4 mA at 0 and 2 mA of load, Icarus and Verilator | 50 mV | 23.6 mV (2.3 to 11.5 mV at the other corners) | ff_hot, 2.5 mA with 2 mA load | model from block runs, against the extracted core | met (aim 20 mV missed at ff_hot, pending) |
+| model_rin (own): the model's Rin | 600 to 1000 ohm | 655.6 to 896.8 ohm | ff_cold, ss_hot | model from block runs | met |
+| model_reference_vout (own): Vout of the whole-circuit steps that model_vin compares with | 1.746 to 1.854 V | 1.7996 to 1.8015 V | ss_cold, ff_hot | extracted core | met |
 | psrr (stretch): LDO mode at 10 kHz | 40 dB | 39.8 dB | ss_cold | extracted core | missed, gates nothing |
 | drift (stretch): Vout from -40 to 105 C, 11 temperatures | 100 ppm/C | 5.8 ppm/C | ff_hot | extracted core | met |
 
@@ -104,8 +106,27 @@ specification's ranges and the deeper mismatch runs are make targets outside CI,
 and `doc/mismatch.md`. The regulator has no logic: `ldo_en` is a static strap, so there is no logic bench, flow or
 logic fault.
 
-Not built yet: the real-number model and the circuit fault on the model. Seven native devices (A3's input, veto and boost pairs, the equaliser's Mq) stay after
-three recorded attempts each to replace them.
+Seven native devices (A3's input, veto and boost pairs, the equaliser's Mq) stay after three recorded attempts
+each to replace them. The datasheet, `doc/datasheet.md`, gives every row with its least, typical and greatest
+value, its source and its run, and the main curves.
+
+## Real-number model
+
+`model/` is a real-number SystemVerilog model for chip-level runs in Icarus Verilog and Verilator.
+`humshunt_model` is one instance: its input is the larger of the ohmic line and the floor, M1 passes its share of
+the input current to the load, and `ldo_en` makes it a plain LDO. `humshunt_group` puts N instances on one vin
+node fed by one current and finds the node voltage by bisection, so current sharing comes out of the lines.
+Each instance reads a parameter file (`+params=FILE`, or `+params<i>=FILE` for instance i) whose format, keys
+and equations are in the datasheet, section Real-number model.
+
+The model bench (`benches/model.py`, a command bench of `signoff/humshunt.toml`) runs four blocks at the corner
+that signoff gives (the power stage alone, the reference branch with the input floor, the quiescent current of
+the other four cells, A1 with M1), fits the model's parameters from them and writes the parameter file. It then
+runs the whole circuit over the ohmic steps from 2.5 to 4 mA at 0 and 2 mA of load, runs the model in both
+simulators at the same pin currents and prints the largest Vin difference of each as `vin_err_mv`. The whole
+circuit's Vout at those steps is a row of its own, because the comparison only holds where it regulates.
+`python3 model/simulate.py --simulator icarus --top tb_group --workdir DIR --define N=8 -- +params=FILE`
+runs a group by hand.
 
 ## Layout
 
@@ -143,8 +164,11 @@ the dummies and keeps every capacitor. signoff checks that this netlist matches 
 The project needs `signoff`, the sign-off command of this workplace (`signoff help`). Only a last line of
 `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means everything that failed is on the pending list. The locked
 corners and limits are copied unchanged into `signoff/humshunt.limits.toml`; `signoff/humshunt.toml` adds the
-cells, benches, our own rows and the planted circuit fault (`tests/faults/divider_unequal.patch`, caught by
-function_typ). `signoff/core.toml` holds the drawn core and its planted layout fault.
+cells, benches, our own rows and two planted circuit faults: `tests/faults/divider_unequal.patch` (R2 drawn
+longer than R1, caught by function_typ) and `tests/faults/mirror_strip.patch` (the last drain strip of the M6/M7
+mirror on S, so M7 mirrors three times Iref and Rin falls to about a third; the schematic follows the drawing, so
+DRC and LVS pass, and the model's Rin row model_rin catches it at every corner). `signoff/core.toml` holds the
+drawn core and its planted layout fault.
 
 ## Running it
 
@@ -156,18 +180,22 @@ function_typ). `signoff/core.toml` holds the drawn core and its planted layout f
 | `make sim` | The regulator's benches at the typical corner, one table row a bench |
 | `make crossings` | The short benches at four crossings of process, temperature, supply and passives, written to `doc/crossings.md` |
 | `make mismatch` | Fixed-seed mismatch at tt (100 samples of sharing, 30 of function and ohmic), written to `doc/mismatch.md` |
+| `make datasheet` | After `make signoff`: the table of `doc/datasheet.md` and its curves in `doc/datasheet/`, with the model's long records (Vin against Iin finely swept, a chain of eight) run in Icarus |
 | `signoff sim signoff/humshunt.toml BENCH --corner tt` | One bench at one corner, while designing |
 
 The tools are ngspice, Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`), the sky130A kit under
-`$PDK_ROOT`, Python 3 with numpy and pytest, and `signoff`.
+`$PDK_ROOT`, Icarus Verilog (`iverilog -g2012`, version 13 here) and Verilator (5.046 here) for the model, Python 3
+with numpy, pytest and matplotlib (the datasheet's curves), and `signoff`.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | One subcircuit a file: `hs_bias`, `hs_a1`, `hs_a3`, `hs_sense`, `hs_core`, and the top `humshunt` that wires them |
-| `benches/` | ngspice testbenches, the shared application circuit, and the stability bench with its loop-gain measurement |
+| `benches/` | ngspice testbenches, the shared application circuit, the stability bench with its loop-gain measurement, and the model bench with its block decks (`benches/model/`) and fits |
 | `signoff/` | Sign-off configuration, the locked limits and the pending list |
+| `model/` | The real-number SystemVerilog model, its testbenches and the runner for Icarus and Verilator |
+| `scripts/` | The datasheet generator |
 | `layout/` | The klayout.db scripts that draw hs_core, the finger merge of its extracted netlist, and the layout picture |
 | `tests/` | Unit tests, their inputs (`tests/cases/`) and the planted faults (`tests/faults/`) |
-| `doc/` | The design review table, the notes on design failures, and the crossing and mismatch records |
+| `doc/` | The datasheet and its curves, the design review table, the notes on design failures, and the crossing and mismatch records |

@@ -255,3 +255,19 @@ for 80 us and took most of the current. Any change of A3's tails or mirror moved
 4.72 mA over three variants). A1 now reports vout more than about 140 mV under its target (a copy of the vref
 side of its input pair against a quarter of its share), and A3 then holds M4's gate down, so M1's current charges
 vout and the floor rises with it. The ramp peaks at 3.53 mA at ff_hot in the same scratch run.
+
+## Model floor fitted over its whole length
+The first model took the floor's slope from every floor point between 0.5 mA and the knee, and the floor came out
+steeper than it is next to the knee, where it bends over into the line. At ff_hot the 2.5 mA point sits just
+above the knee (2.33 mA), and the model put it on the extrapolated floor: 40.9 mV over the whole circuit's Vin
+at 2 mA of load (`signoff sim ... model`, five corners). Averaging the floor slopes of the 1.8 and 1.2 V outputs
+made it worse (48.2 mV), because each offset belongs to its own slope. The floor is now fitted over its top
+0.75 mA, with the 1.8 V output's slope and an offset at each output, and the same point reads 23.6 mV. The rest
+is A3's finite gain, which the model leaves out (datasheet, section Real-number model).
+
+## Model bench on a circuit that does not regulate
+The planted mirror fault (M7 at three times M6) moves the whole circuit onto its floor at ff_hot, where it
+relaxes and Vout falls to 1.74 V with 2 mA of load. The model bench first stopped with an error there, so every
+row of the run read "not measured" and the fault would have counted as a crash rather than a catch. The bench
+now prints the whole circuit's Vout at each compared step as a figure with its own row (model_reference_vout),
+and model_rin reads the fault at every corner.

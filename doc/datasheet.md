@@ -1,0 +1,160 @@
+# Humshunt datasheet
+
+Humshunt is a current-fed shunt-LDO regulator for SKY130. It takes a constant input current of 2.5 to 4 mA,
+regulates its output at 2·Vref for loads up to 2 mA, and makes its own input look like a resistor of about
+800 ohms, so several chips can share one current from a rectifier or a series chain without one of them taking
+it all. Tying `ldo_en` to `vin` turns the shunt loop off, and the same cell is then a plain LDO fed from a 2.5 to
+4.5 V supply. There is no logic in the cell: `ldo_en` is a static strap.
+
+## Block diagram
+
+```
+ Iin --+-- vin ---------+-----------------------+------------------------------+
+       |                |                       |                              |
+   [C_src 1 nF]     [hs_bias]             M1 (400 units)                M5 (2 units)
+                    5 uA x 3                gp -|  d1 ----+---- vout       gp -|  d5
+                                                          |                    |
+ vref --[hs_a1: A1]--> gp <--- Cm --------------- vout    |             [Mq] <- eq -- [hs_sense]
+ fb  <-- R1 = R2 <---------------------------------------+             |    (d5 follows d1)
+                                                          |             S ---R_S--- R (M6 diode, R3 to vin)
+                                                   M4 (vout to pgnd)   |               M7 mirrors Iref out of S
+                                                          ^             |
+                          [hs_a3: A3, S against R] --gs---+   --lift--> gp   --pull--> gp
+```
+
+The LDO loop (A1 and the pass device M1) holds vout. M5 copies M1's current at 1/200 into node S, where it is
+compared with Iref = (Vin - Vgs6)/R3, and A3 steers the shunt device M4 so that M1 carries 200·Iref. With a
+current source at the input, Vin therefore settles on the line Vin = V0 + Rin·Iin. Below about 2 mA the input
+follows a flatter floor instead, where the instance takes no more than the line's current, and its output stays
+regulated from about 1 mA of input. The design and its benches are described in the README.
+
+## Pins
+
+| Pin | Direction | Range | Notes |
+|---|---|---|---|
+| vin | input | 2.2 to 4.7 V | Current-fed, 2.5 to 4 mA, with at least 1 nF across it; 2.5 to 4.5 V from a supply in LDO mode |
+| vout | output | 2·vref | 0 to 2 mA, with 100 pF of cap_mim_m3_1 |
+| vref | input | 0.6 to 0.9 V | Gate input; it may rise after the input current |
+| ldo_en | input, static | vss, open or vin | Low or open: shunt-LDO mode (weak pull-down inside). On vin: plain LDO with a 0.3 mA bleed in M4 |
+| vss | ground | 0 V | Substrate, bias, amplifiers and divider |
+| pgnd | ground | 0 V | Source of M4 only |
+
+## Operating conditions
+
+| Condition | Range |
+|---|---|
+| Input current, shunt-LDO mode | 2.5 to 4 mA per instance, from a current source with at least 1 nF at the pin |
+| Input voltage, LDO mode | 2.5 to 4.5 V |
+| Load | 0 to 2 mA, with 100 pF of cap_mim_m3_1 on vout |
+| Reference | 0.6 to 0.9 V, giving 1.2 to 1.8 V out |
+| Temperature | -40 to 105 °C |
+| Process | SKY130 typical, slow and fast corners, with the poly resistors and MIM capacitors at their own corners |
+
+The figures below are untrimmed. Every whole-circuit figure comes from the four schematic cells (transistors with
+estimated wire loads) around the drawn power stage hs_core, simulated from its extracted netlist (capacitance
+only); the table names this source "schematic cells round the extracted core".
+
+## Real-number model
+
+`model/` holds a real-number SystemVerilog model for chip-level runs in Icarus Verilog (`iverilog -g2012`) and
+Verilator (`verilator --binary`). `humshunt_model` is one instance and `humshunt_group` puts N of them on one
+vin node fed by one current. Each instance reads its parameters from a text file (`+params=FILE` for all, or
+`+params<i>=FILE` for instance i), one `name = value` a line. The model bench writes that file at every corner
+from block runs, never from the whole-circuit curve it is compared with.
+
+In shunt-LDO mode an instance's input is the larger of its ohmic line and its floor:
+
+Vin = max(line_v0_v + line_rin_ohm·Iin, floor_offset_v + floor_vout_gain·Vtarget + floor_rin_ohm·Iin),
+with Vtarget = vout_gain·Vref.
+
+M1 passes Ipass = k·mirror/((k + 1)·mirror + 1)·(Iin - iq_a), and M4 takes what the load and the divider do not.
+The output is Vout = Vtarget - vout_rpass_ohm·Ipass, limited by dropout to Vin - dropout_ohm·(Iload + Vtarget/divider_ohm),
+and falls in proportion when Ipass cannot cover the load. In LDO mode the input current is
+ldo_iq_a + Iload + Vout/divider_ohm. The group finds its node voltage by a fixed count of bisection steps on
+the sum of the instances' currents.
+
+| Parameter | Block run that gives it |
+|---|---|
+| k, mirror, dropout_ohm | hs_core alone: M1:M5 with equal drains at 2.5 and 4 mA, M7:M6 with S held at R, M1 fully on at 2 mA |
+| line_v0_v, line_rin_ohm | The reference branch (hs_core with hs_sense's floor devices) swept in Vin, times (k + 1)·mirror + 1, plus iq_a's curve against Vin, fitted from 2.5 to 4 mA |
+| floor_offset_v, floor_vout_gain, floor_rin_ohm | The same sweep at 1.8 and 1.2 V out, fitted over the top 0.75 mA of the floor, where the floor devices saturate |
+| iq_a | hs_bias, A1, A3 and hs_sense with the core's nodes held, Vin ramped slowly |
+| vout_gain, vout_rpass_ohm, divider_ohm | A1 with M1, Vout against M1's current |
+| ldo_iq_a | The whole cell in LDO mode with M1 held off, so M4 carries the bleed alone |
+
+The model leaves out A3's finite gain. With 2 mA of load near 2.5 mA of input, M4 carries only a fraction of a
+milliampere, S sits a few mV above R, and the transistors then draw up to about 35 uA more than the model at
+the same Vin. This is the largest part of the model's error at ff_hot. The model also draws the soft knee
+between floor and line as a sharp corner, and it does not model the relaxation seen at 0.5 mA of input.
+
+## Layout
+
+The drawn power stage hs_core is 177.8 by 79.4 um. It is drawn by `layout/core.py`.
+
+![hs_core layout](hs_core_layout.png)
+
+## Figures of the last run
+
+Everything below this heading is generated by `make datasheet` (scripts/datasheet.py) from the signoff run of commit 38f0b87 with uncommitted changes in build/signoff. Least and greatest are over the five corners and, where a row runs them, its mismatch samples. Typical is the tt corner without mismatch, or its samples for a row that runs only those.
+
+### Rows of the specification
+
+| Row | What | Limit | Least | Typical | Greatest | Unit | Source |
+|---|---|---|---|---|---|---|---|
+| function_typ | Whole circuit: Vout in shunt-LDO mode (3 mA in, 1 mA load) and in LDO mode (Vin = vdd, 1 mA load), typical corner | at least 1.746, at most 1.854 | 1.8002 | 1.8002 to 1.8008 | 1.8008 | V | schematic cells round the extracted core |
+| function | Whole circuit: Vout in shunt-LDO mode (3 mA in, 1 mA load) and in LDO mode (Vin = vdd, 1 mA load) | at least 1.746, at most 1.854 | 1.7997 | 1.8002 to 1.8008 | 1.8023 | V | schematic cells round the extracted core |
+| sharing_split | Two instances in parallel, 1.8 V and 1.2 V from separate references, 6 mA total: larger share of the input current | at most 55 | 50.002 | 50.087 to 52.911 | 53.321 | % | schematic cells round the extracted core |
+| sharing_ramp | The same pair during a 0 to 6 mA input ramp with 1 us edges: peak input current of either instance | at most 4 | 2.9503 | 2.984 to 3.6761 | 3.8434 | mA | schematic cells round the extracted core |
+| output | Vout over input current 2.5 to 4 mA and load 0 to 2 mA, shunt-LDO mode | at least 1.746, at most 1.854 | 1.7996 | 1.7999 to 1.8003 | 1.8015 | V | schematic cells round the extracted core |
+| ohmic | dVin/dIin from 2.5 to 4 mA, at every load from 0 to 2 mA | at least 600, at most 1000 | 648.48 | 785.94 to 795.8 | 925.64 | ohm | schematic cells round the extracted core |
+| stability_ldo | LDO loop phase margin at 0 and 2 mA load, for one instance and for the parallel pair | at least 45 | 67.98 | 71.28 to 82.71 | 84.71 | deg | schematic cells round the extracted core |
+| stability_shunt | Shunt loop phase margin at 0 and 2 mA load, for one instance and for the parallel pair | at least 45 | 51.62 | 69.11 to 122 | 135.8 | deg | schematic cells round the extracted core |
+| startup_settle | 0 to 3 mA input step with 1 us edges: time until Vout stays within 2% of its final value | at most 50 | 1.115 | 1.175 to 6.216 | 9.3529 | us | schematic cells round the extracted core |
+| startup_vin | The same step: peak input voltage | at most 4.5 | 2.7938 | 3.1827 to 3.2458 | 3.6976 | V | schematic cells round the extracted core |
+| bias_startup | Self-biased reference cell: its reference current after slow and fast supply ramps | at least 1, at most 20 | 2.9059 | 4.9993 to 5.0036 | 8.9934 | uA | schematic (hs_bias alone) |
+| loadstep | 0.2 to 2.0 mA load step with 1 us edges, 100 pF of cap_mim_m3_1 on the output: Vout undershoot | at most 150 | 5.564 | 8.401 to 25.19 | 33.81 | mV | schematic cells round the extracted core |
+| overhead | 4 mA input, no load: input current that reaches neither the shunt device nor the load | at most 300 | 242.23 | 242.23 | 242.23 | uA | schematic cells round the extracted core |
+| model_vin | Model Vin against transistor Vin, largest difference from 2.5 to 4 mA | at most 50 | 2.3478 | 4.6273 | 23.56 | mV | model, from block runs (schematic cells, extracted core) |
+| psrr (stretch) | Vin ripple rejection at 10 kHz, LDO mode | at least 40 | 39.767 | 43.534 | 46.995 | dB | schematic cells round the extracted core |
+| drift (stretch) | Vout drift from -40 to 105 C | at most 100 | 3.0856 | 3.0856 to 3.6787 | 5.8183 | ppm/C | schematic cells round the extracted core |
+
+### Rows of our own
+
+| Row | What | Limit | Least | Typical | Greatest | Unit | Source |
+|---|---|---|---|---|---|---|---|
+| sharing_vout_1v8 | The pair at 6 mA in, every load pattern (0 or 2 mA on each instance): Vout of the 1.8 V instance | at least 1.746, at most 1.854 | 1.7997 | 1.8002 | 1.8012 | V | schematic cells round the extracted core |
+| sharing_vout_1v2 | The pair at 6 mA in, every load pattern: Vout of the 1.2 V instance | at least 1.164, at most 1.236 | 1.1998 | 1.2002 | 1.2013 | V | schematic cells round the extracted core |
+| stability_inner | Loop broken in M1's drain lead (d1): in shunt-LDO mode M1's inner loop through Cm, in LDO mode with the divider path; 0 and 2 mA load, one instance and the pair | at least 45 | 78.08 | 79.98 to 98.15 | 98.37 | deg | schematic cells round the extracted core |
+| stability_lift_m4 | Lift case (3 mA in, 4 mA resistive overload): M4's current at the operating point of the AC runs, off but for the floor that A3 holds on gs (near 10 uA) | at most 20 | 2.574e-06 | 0.0006919 | 0.1275 | uA | schematic cells round the extracted core |
+| stability_lift_current | Lift case: current of A3's lift output into gp at the operating point of the AC runs | at least 3 | 19.77 | 29.75 | 50.84 | uA | schematic cells round the extracted core |
+| stability_pull_m4 | Pull case (3 mA in, no load, Vref 0): M4's current at the operating point of the AC runs | at least 2.5 | 2.668 | 2.767 | 2.814 | mA | schematic cells round the extracted core |
+| stability_pull_current | Pull case: current that A3's pull output draws from gp at the operating point of the AC runs | at least 3 | 9.496 | 17.4 | 17.46 | uA | schematic cells round the extracted core |
+| startup_final | Vout at the end of every 1.8 V start-up case: 0 and 2 mA load, late reference, ldo_en open, LDO mode, after a dropout | at least 1.746, at most 1.854 | 1.7997 | 1.8001 to 1.8015 | 1.8033 | V | schematic cells round the extracted core |
+| startup_final_1v2 | Vout at the end of the start-up of an unloaded 1.2 V instance (Vref 0.6 V) | at least 1.164, at most 1.236 | 1.1998 | 1.2002 | 1.2013 | V | schematic cells round the extracted core |
+| startup_peak | Peak Vout during the start-up of every 1.8 V case but the dropout | at most 1.854 | 1.8014 | 1.8015 to 1.8251 | 1.8306 | V | schematic cells round the extracted core |
+| startup_overshoot_1v2 | Start-up peak of the unloaded 1.2 V instance over its final value | at most 3 | 1.0415 | 1.8112 | 2.2463 | % | schematic cells round the extracted core |
+| startup_dropout_peak | 3 mA in, no load: input current off for 5 us after Vout has settled and back with 1 us edges, peak Vout after the return | at most 1.854 | 1.8045 | 1.8052 | 2.0254 | V | schematic cells round the extracted core |
+| bias_startup_time | hs_bias: from vin crossing 1.8 V to every branch within 5 % of its final current, 1 us and 100 us supply ramps | at most 20 | 0.43256 | 0.71498 to 3.4754 | 9.4088 | us | schematic (hs_bias alone) |
+| startup_late_reference | Vout at the end of the start-up run whose reference rises 10 us after the input current | at least 1.746, at most 1.854 | 1.7997 | 1.8002 | 1.8012 | V | schematic cells round the extracted core |
+| model_rin | The model's Rin: the slope of its ohmic line, fitted from 2.5 to 4 mA of the input current that the block runs give | at least 600, at most 1000 | 655.56 | 786.25 | 896.79 | ohm | model, from block runs (schematic cells, extracted core) |
+| model_reference_vout | The whole-circuit steps that model_vin compares with (2.5 to 4 mA, 0 and 2 mA of load): Vout at every step | at least 1.746, at most 1.854 | 1.7996 | 1.7999 to 1.8003 | 1.8015 | V | schematic cells round the extracted core |
+| equaliser_tracking | hs_sense: largest |d5 - d1| over output 1.2 and 1.8 V, supply floor to vdd and M1 at 2.5 and 4 mA | at most 5 | 0.069989 | 0.21857 | 1.2968 | mV | schematic (hs_sense, core devices copied round it) |
+| belowrange_ripple | Constant input current of 1.0, 1.5 and 2.0 mA, no load: peak-to-peak Vin over the last 20 us of an 80 us hold | at most 20 | 0 | 0 to 0.001 | 0.001 | mV | schematic cells round the extracted core |
+| belowrange_ripple_light | Constant input current of 0.5 mA, no load: peak-to-peak Vin over the last 20 us of an 80 us hold | at most 20 | 0 | 261.56 | 261.56 | mV | schematic cells round the extracted core |
+| slowramp_peak | The sharing pair (1.8 V unloaded, 1.2 V at 2 mA) on a 0 to 6 mA input ramp of 1 ms and a 20 us hold: peak input current of either instance | at most 4 | 2.995 | 2.995 to 3.0019 | 3.5272 | mA | schematic cells round the extracted core |
+| slowramp_split | The same pair at the end of the hold that follows the 1 ms ramp: larger share of the 6 mA input | at most 55 | 50.024 | 50.058 | 50.185 | % | schematic cells round the extracted core |
+| function_mismatch | Vout in shunt-LDO mode (3 mA in, 1 mA load) and in LDO mode, with fixed-seed mismatch | at least 1.746, at most 1.854 | 1.7855 | 1.7855 to 1.8115 | 1.8115 | V | schematic cells round the extracted core |
+| ohmic_mismatch | dVin/dIin from 2.5 to 4 mA at loads of 0, 1 and 2 mA, with fixed-seed mismatch | at least 600, at most 1000 | 757.68 | 757.68 to 815.1 | 815.1 | ohm | schematic cells round the extracted core |
+| core_ratio | M1 to M5 current ratio with both drains at 1.8 V, at 2.5 and 4 mA in M1 | at least 199.6, at most 200.4 | 200 | 200 | 200 |  | extracted layout (hs_core alone) |
+
+### Curves
+
+![Input characteristic](datasheet/vin_iin.png)
+
+![Output against load](datasheet/vout_load.png)
+
+![Start-up](datasheet/startup.png)
+
+![Loop gain](datasheet/loop_gain.png)
+
+![Sharing](datasheet/sharing.png)
