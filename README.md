@@ -55,9 +55,10 @@ the point where A1 and A3 work. Its diodes are wide, so it conducts under the fl
 
 Every whole-circuit figure below simulates the drawn power stage hs_core from its extracted netlist (capacitance
 only, fingers merged) with the other four cells as schematics (transistors, estimated wire loads); the table
-marks this "extracted core". core_ratio is hs_core's extracted netlist alone. The figures are taken from
-`bash .ci/run` (which runs `signoff run` on `signoff/humshunt.toml` and `signoff/core.toml`) on a clean clone of
-commit de671f4 on 2026-12-22, 518 s on 8 cores. "Worst" is over the five corners of the specification (tt, ss
+marks this "extracted core". core_ratio is hs_core's extracted netlist alone. The model rows compare the
+model, whose parameters come from block runs at each corner, with the same extracted-core circuit. The figures are
+taken from `bash .ci/run` (which runs `signoff run` on `signoff/humshunt.toml` and `signoff/core.toml`) with an
+empty HOME on a clean clone of commit 5f8077d on 2026-12-22, 637 s on 8 cores. "Worst" is over the five corners of the specification (tt, ss
 and ff at -40 and 105 C, resistors and capacitors moving with the transistors) and, where the row asks for it, over
 8 fixed-seed mismatch samples.
 
