@@ -3,7 +3,8 @@
 
 The blocks (benches/model/*.sp) run at the corner that signoff gives: the power stage alone (k, the M7:M6
 mirror, M1's dropout resistance), the reference branch with the input floor at 1.8 and 1.2 V out, the quiescent
-current of the other four cells against Vin, and A1 with M1 for Vout against M1's current. Their fits are written
+current of the other four cells against Vin, A1 with M1 for Vout against M1's current, and A3 driving M4 for the
+offset between S and R that M4's current takes. Their fits are written
 as the model's parameter file. The whole circuit then runs the ohmic steps from 2.5 to 4 mA at 0 and 2 mA of load,
 and the model, in Icarus and in Verilator, is asked for Vin at the same pin currents. The whole circuit's Vout at
 those steps is printed too, because the comparison means something only where it regulates.
@@ -20,15 +21,16 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 from modelfit import (  # noqa: E402
-    FitError, fit_floor, fit_line, fit_output, floor_against_vout, input_curve, knee, largest_error,
+    FitError, fit_floor, fit_line, fit_output, fit_shunt, floor_against_vout, input_curve, knee, largest_error,
     read_columns, states, write_parameters)
 
-BLOCKS = ["core", "line", "support", "output"]
+BLOCKS = ["core", "line", "support", "output", "shunt"]
 SIMULATORS = ["icarus", "verilator"]
 LINE_LOW, LINE_SPAN = 2.5e-3, 1.5e-3
 FLOOR_OUTPUTS = ("1.8", "1.2")
 FLOOR_LOWEST, FLOOR_SPAN = 0.5e-3, 0.75e-3
 LINE_DROP, FLOOR_DROP = 0.05, 0.1
+SHUNT_RANGE = (0.2e-3, 4e-3)
 SETTLED = 21e-6
 VREF = 0.9
 NUMBER = r"([-+0-9.eE]+)"
@@ -104,6 +106,9 @@ def block_parameters(folder, logs):
     gain, rpass = fit_output(current, vout, VREF)
     divider = steps[0, 1] / steps[0, 0]
 
+    offset, i4, irs = read_columns(folder / "shunt.dat", ["v-sweep", "i4", "irs"])
+    a3_offset, a3_sqrt, rs = fit_shunt(offset, i4, irs, *SHUNT_RANGE)
+
     ldo_supply, ldo_bleed = echoed(logs["support"], "ldo", 2)[0]
     if not (ldo_supply < 0 < ldo_bleed):
         raise FitError(f"the LDO-mode supply current ({ldo_supply}) or bleed ({ldo_bleed}) did not measure")
@@ -122,6 +127,9 @@ def block_parameters(folder, logs):
         "divider_ohm": divider,
         "dropout_ohm": (2.5 - vdrop) / 2e-3,
         "ldo_iq_a": -ldo_supply + ldo_bleed * (1 + 1 / k),
+        "a3_offset_v": a3_offset,
+        "a3_sqrt_v": a3_sqrt,
+        "rs_ohm": rs,
     }
     knee_current = knee(line, (floor_offset + floor_gain * float(FLOOR_OUTPUTS[0]), floor_rin))
     return parameters, knee_current

@@ -130,6 +130,22 @@ def fit_output(current, vout, vref):
     return float(intercept / vref), float(-slope)
 
 
+def fit_shunt(offset, i4, irs, low, high):
+    """A3's input offset against M4's current, offset = a + b*sqrt(1 mA/I4) over low <= I4 <= high, and R_S
+    from its current against the offset; returns (a, b, rs)."""
+    offset, i4, irs = (np.asarray(values, float) for values in (offset, i4, irs))
+    inside = (i4 >= low) & (i4 <= high)
+    if np.count_nonzero(inside) < 3:
+        raise FitError(f"fewer than three points with M4 between {low * 1e3:g} and {high * 1e3:g} mA")
+    b, a = np.polyfit(np.sqrt(1e-3 / i4[inside]), offset[inside], 1)
+    if not b > 0:
+        raise FitError(f"the offset does not fall as M4's current rises (b = {b:.4g} V)")
+    conductance = np.polyfit(offset, irs, 1)[0]
+    if not conductance > 0:
+        raise FitError("R_S does not conduct from S to R")
+    return float(a), float(b), float(1.0 / conductance)
+
+
 def largest_error(reference, model):
     """Largest |model - reference| over matching points {key: value}; returns (error, key)."""
     if not reference:

@@ -30,14 +30,42 @@ package humshunt_common;
   endfunction
 
   // Input characteristic of one instance
+  // A3 holds M4's current with S a little above R, and R_S adds that offset's current to M5 and so, times
+  // k + 1, to the input. The offset grows as M4's current falls; under SHUNT_LEAST M4 is nearly off, the lift
+  // takes over, and the offset is held at its value there.
+  localparam real SHUNT_LEAST = 0.2e-3;
+  localparam int SHUNT_STEPS = 40;
+
+  function automatic real shunt_current(real iin, real shunt_offset_a, real shunt_sqrt_a, real pass_fraction,
+                                        real iq_a, real demand);
+    real m4 = maximum(pass_fraction * maximum(0.0, iin - iq_a) - demand, SHUNT_LEAST);
+    return shunt_offset_a + shunt_sqrt_a * $sqrt(1.0e-3 / m4);
+  endfunction
+
+  // The line's current at vin: Iin = (vin - line_v0_v)/line_rin_ohm + shunt_current(Iin), by fixed-point
+  // steps. They contract while the shunt term moves less than Iin does, which humshunt_model checks.
+  function automatic real line_current(real vin, real line_v0_v, real line_rin_ohm, real shunt_offset_a,
+                                       real shunt_sqrt_a, real pass_fraction, real iq_a, real demand);
+    real base = (vin - line_v0_v) / line_rin_ohm;
+    real current = base;
+    for (int step = 0; step < SHUNT_STEPS; step++)
+      current = base + shunt_current(current, shunt_offset_a, shunt_sqrt_a, pass_fraction, iq_a, demand);
+    return current;
+  endfunction
+
   function automatic real input_current(real vin, real line_v0_v, real line_rin_ohm, real floor_v0_v,
-                                        real floor_rin_ohm);
-    return maximum(0.0, minimum((vin - line_v0_v) / line_rin_ohm, (vin - floor_v0_v) / floor_rin_ohm));
+                                        real floor_rin_ohm, real shunt_offset_a, real shunt_sqrt_a,
+                                        real pass_fraction, real iq_a, real demand);
+    return maximum(0.0, minimum(line_current(vin, line_v0_v, line_rin_ohm, shunt_offset_a, shunt_sqrt_a,
+                                             pass_fraction, iq_a, demand),
+                                (vin - floor_v0_v) / floor_rin_ohm));
   endfunction
 
   function automatic real input_voltage(real iin, real line_v0_v, real line_rin_ohm, real floor_v0_v,
-                                        real floor_rin_ohm);
-    return maximum(line_v0_v + line_rin_ohm * iin, floor_v0_v + floor_rin_ohm * iin);
+                                        real floor_rin_ohm, real shunt_offset_a, real shunt_sqrt_a,
+                                        real pass_fraction, real iq_a, real demand);
+    real shunt = shunt_current(iin, shunt_offset_a, shunt_sqrt_a, pass_fraction, iq_a, demand);
+    return maximum(line_v0_v + line_rin_ohm * (iin - shunt), floor_v0_v + floor_rin_ohm * iin);
   endfunction
 
   // Text

@@ -23,6 +23,11 @@ module humshunt_group #(
   real line_rin_ohm[N];
   real floor_v0_v[N];
   real floor_rin_ohm[N];
+  real shunt_offset_a[N];
+  real shunt_sqrt_a[N];
+  real pass_fraction[N];
+  real iq_a[N];
+  real demand[N];
 
   genvar member;
   for (member = 0; member < N; member = member + 1) begin : instances
@@ -39,7 +44,12 @@ module humshunt_group #(
       .line_v0_v(line_v0_v[member]),
       .line_rin_ohm(line_rin_ohm[member]),
       .floor_v0_v(floor_v0_v[member]),
-      .floor_rin_ohm(floor_rin_ohm[member])
+      .floor_rin_ohm(floor_rin_ohm[member]),
+      .shunt_offset_a(shunt_offset_a[member]),
+      .shunt_sqrt_a(shunt_sqrt_a[member]),
+      .pass_fraction(pass_fraction[member]),
+      .iq_a(iq_a[member]),
+      .demand(demand[member])
     );
   end
 
@@ -47,21 +57,29 @@ module humshunt_group #(
     real total = 0.0;
     for (int index = 0; index < N; index++)
       total += input_current(voltage, line_v0_v[index], line_rin_ohm[index], floor_v0_v[index],
-                             floor_rin_ohm[index]);
+                             floor_rin_ohm[index], shunt_offset_a[index], shunt_sqrt_a[index],
+                             pass_fraction[index], iq_a[index], demand[index]);
     return total;
   endfunction
+
 
   always @* begin : node
     real low;
     real high;
     real middle;
 
-    low = maximum(line_v0_v[0], floor_v0_v[0]);
-    high = input_voltage(itotal, line_v0_v[0], line_rin_ohm[0], floor_v0_v[0], floor_rin_ohm[0]);
-    for (int index = 1; index < N; index++) begin
-      low = minimum(low, maximum(line_v0_v[index], floor_v0_v[index]));
-      high = maximum(high, input_voltage(itotal, line_v0_v[index], line_rin_ohm[index], floor_v0_v[index],
-                                         floor_rin_ohm[index]));
+    // each instance's own Vin at no current and with all of itotal
+    for (int index = 0; index < N; index++) begin
+      real onset;
+      real alone;
+      onset = input_voltage(0.0, line_v0_v[index], line_rin_ohm[index], floor_v0_v[index], floor_rin_ohm[index],
+                            shunt_offset_a[index], shunt_sqrt_a[index], pass_fraction[index], iq_a[index],
+                            demand[index]);
+      alone = input_voltage(itotal, line_v0_v[index], line_rin_ohm[index], floor_v0_v[index], floor_rin_ohm[index],
+                            shunt_offset_a[index], shunt_sqrt_a[index], pass_fraction[index], iq_a[index],
+                            demand[index]);
+      low = (index == 0) ? onset : minimum(low, onset);
+      high = (index == 0) ? alone : maximum(high, alone);
     end
 
     for (int step = 0; step < BISECTION_STEPS; step++) begin

@@ -15,22 +15,29 @@ module humshunt_model #(
   output real line_v0_v,
   output real line_rin_ohm,
   output real floor_v0_v,
-  output real floor_rin_ohm
+  output real floor_rin_ohm,
+  output real shunt_offset_a,
+  output real shunt_sqrt_a,
+  output real pass_fraction,
+  output real iq_a,
+  output real demand
 );
   import humshunt_common::*;
 
-  localparam int PARAMETER_COUNT = 13;
+  localparam int PARAMETER_COUNT = 16;
 
   real k;
   real mirror;
   real floor_offset_v;
   real floor_vout_gain;
-  real iq_a;
   real vout_gain;
   real vout_rpass_ohm;
   real divider_ohm;
   real dropout_ohm;
   real ldo_iq_a;
+  real a3_offset_v;
+  real a3_sqrt_v;
+  real rs_ohm;
 
   // Parameter file
   string parameter_file;
@@ -52,6 +59,9 @@ module humshunt_model #(
     if (name == "divider_ohm") return 10;
     if (name == "dropout_ohm") return 11;
     if (name == "ldo_iq_a") return 12;
+    if (name == "a3_offset_v") return 13;
+    if (name == "a3_sqrt_v") return 14;
+    if (name == "rs_ohm") return 15;
     return -1;
   endfunction
 
@@ -116,20 +126,32 @@ module humshunt_model #(
     divider_ohm = value_of("divider_ohm");
     dropout_ohm = value_of("dropout_ohm");
     ldo_iq_a = value_of("ldo_iq_a");
+    a3_offset_v = value_of("a3_offset_v");
+    a3_sqrt_v = value_of("a3_sqrt_v");
+    rs_ohm = value_of("rs_ohm");
 
     if (!(k > 0.0)) $fatal(1, "%s: k must be positive", file);
     if (!(line_rin_ohm > 0.0)) $fatal(1, "%s: line_rin_ohm must be positive", file);
     if (!(floor_rin_ohm > 0.0)) $fatal(1, "%s: floor_rin_ohm must be positive", file);
     if (!(divider_ohm > 0.0)) $fatal(1, "%s: divider_ohm must be positive", file);
+    if (!(rs_ohm > 0.0)) $fatal(1, "%s: rs_ohm must be positive", file);
+    if (a3_sqrt_v < 0.0) $fatal(1, "%s: a3_sqrt_v must not be negative", file);
+
+    // the shunt term's steepest slope against Iin, at SHUNT_LEAST, must stay well under 1 for line_current
+    if ((k + 1.0) * (mirror + 1.0) / rs_ohm * a3_sqrt_v * 0.5 * $sqrt(1.0e-3) / (SHUNT_LEAST * $sqrt(SHUNT_LEAST))
+        > 0.5)
+      $fatal(1, "%s: a3_sqrt_v is too large for the line's fixed-point steps", file);
   end
 
   // Output target and demand; A1's finite gain lets vout fall with the current that M1 carries
   real vtarget;
-  real demand;
 
   assign vtarget = vout_gain * vref;
   assign demand = iload + vtarget / divider_ohm;
   assign floor_v0_v = floor_offset_v + floor_vout_gain * vtarget;
+  assign pass_fraction = k * mirror / ((k + 1.0) * mirror + 1.0);
+  assign shunt_offset_a = (k + 1.0) * (mirror + 1.0) / rs_ohm * a3_offset_v;
+  assign shunt_sqrt_a = (k + 1.0) * (mirror + 1.0) / rs_ohm * a3_sqrt_v;
 
   // Shunt-LDO mode
   real i_line;
@@ -139,12 +161,13 @@ module humshunt_model #(
   real shunt_vout;
   int shunt_state;
 
-  assign i_line = (vin - line_v0_v) / line_rin_ohm;
+  assign i_line = line_current(vin, line_v0_v, line_rin_ohm, shunt_offset_a, shunt_sqrt_a, pass_fraction, iq_a,
+                               demand);
   // The floor intercept is the one the node solver sees, so an instance reads exactly zero at its own onset
   assign i_floor = (vin - floor_v0_v) / floor_rin_ohm;
   assign shunt_iin = maximum(0.0, minimum(i_line, i_floor));
   assign shunt_state = (shunt_iin <= 0.0) ? STATE_OFF : (i_line <= i_floor) ? STATE_LINE : STATE_FLOOR;
-  assign ipass = k * mirror / ((k + 1.0) * mirror + 1.0) * maximum(0.0, shunt_iin - iq_a);
+  assign ipass = pass_fraction * maximum(0.0, shunt_iin - iq_a);
   // M1 passes ipass whatever the load takes, and M4 sinks the rest
   assign shunt_vout = maximum(0.0, (ipass >= demand)
                                    ? minimum(vtarget - vout_rpass_ohm * ipass, vin - dropout_ohm * demand)

@@ -34,6 +34,11 @@ module tb_points;
   real unused_line_rin_ohm;
   real unused_floor_v0_v;
   real unused_floor_rin_ohm;
+  real unused_shunt_offset_a;
+  real unused_shunt_sqrt_a;
+  real unused_pass_fraction;
+  real unused_iq_a;
+  real unused_demand;
 
   humshunt_model #(
     .INDEX(0)
@@ -48,7 +53,12 @@ module tb_points;
     .line_v0_v(unused_line_v0_v),
     .line_rin_ohm(unused_line_rin_ohm),
     .floor_v0_v(unused_floor_v0_v),
-    .floor_rin_ohm(unused_floor_rin_ohm)
+    .floor_rin_ohm(unused_floor_rin_ohm),
+    .shunt_offset_a(unused_shunt_offset_a),
+    .shunt_sqrt_a(unused_shunt_sqrt_a),
+    .pass_fraction(unused_pass_fraction),
+    .iq_a(unused_iq_a),
+    .demand(unused_demand)
   );
 
   // A point is "itotal_a iload_a vref_v" in shunt-LDO mode or "ldo vin_v iload_a vref_v" in LDO mode, where the

@@ -11,6 +11,7 @@ CASES = ROOT / "tests" / "cases"
 LINE_A = CASES / "model_line_a.txt"
 LINE_B = CASES / "model_line_b.txt"
 FLOOR = CASES / "model_floor.txt"
+SHUNT = CASES / "model_shunt.txt"
 
 
 @pytest.fixture(scope="module", params=simulate.SIMULATORS)
@@ -98,6 +99,25 @@ def test_instance_on_its_floor_takes_less(benches, tmp_path):
     assert iin1 == pytest.approx(2.032258e-3, rel=1e-6)
 
 
+# A3's offset
+def test_shunt_offset_moves_the_line(benches, tmp_path):
+    # G = 201*2/20 kohm, so 20.1 uA at 1 mA in M4. With 1 mA of load M4 carries 200/202*2.9 mA - 1.005 mA and
+    # the line gives Vin = 0.7 + 800*(3 mA - 14.713 uA); with 3 mA of load M4 is held at 0.2 mA, 44.945 uA
+    rows = run_points(benches, tmp_path, SHUNT, ["3e-3 1e-3 0.9", "3e-3 3e-3 0.9"])
+    assert rows[0][0][3] == pytest.approx(3.0882294, rel=1e-7)
+    assert rows[1][0][3] == pytest.approx(3.0640440, rel=1e-7)
+    assert [row[1] for row in rows] == ["LINE", "LINE"]
+
+
+def test_shunt_offset_in_a_group(benches, tmp_path):
+    # the same instance alone on a ramp: the node solve must land on the forward line at every step
+    rows = run_group(benches, tmp_path, [f"+params0={SHUNT}", f"+params1={SHUNT}", "+iload0=1e-3", "+iload1=1e-3",
+                                         "+imax=6e-3", "+steps=3"])
+    itotal, vin, iin0, iin1 = rows[-1][:4]
+    assert iin0 == pytest.approx(3e-3, rel=1e-9) and iin1 == pytest.approx(3e-3, rel=1e-9)
+    assert vin == pytest.approx(3.0882294, rel=1e-7)
+
+
 # Output
 def test_output_regulated_starved_and_in_dropout(benches, tmp_path):
     rows = run_points(benches, tmp_path, LINE_A, [
@@ -142,6 +162,8 @@ BROKEN = {
     "infinite": (replace("k = 200", "k = 1e999"), "not finite"),
     "nan": (replace("k = 200", "k = nan"), "not finite"),
     "zero_divider": (replace("divider_ohm = 360e3", "divider_ohm = 0"), "must be positive"),
+    "zero_rs": (replace("rs_ohm = 25e3", "rs_ohm = 0"), "must be positive"),
+    "strong_offset": (replace("a3_sqrt_v = 0", "a3_sqrt_v = 1e-2"), "too large"),
 }
 
 

@@ -8,7 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 from modelfit import (  # noqa: E402
-    FitError, fit_floor, fit_line, fit_output, floor_against_vout, input_curve, knee, largest_error,
+    FitError, fit_floor, fit_line, fit_output, fit_shunt, floor_against_vout, input_curve, knee, largest_error,
     read_columns, states, write_parameters)
 
 
@@ -184,6 +184,27 @@ def test_output_known():
     assert r == pytest.approx(0.5, rel=1e-6)
     with pytest.raises(FitError):
         fit_output([1e-3, 1e-3], [1.8, 1.8], 0.9)
+
+
+def test_shunt_known():
+    offset = np.linspace(-1e-3, 3e-3, 41)
+    i4 = 1e-3 / ((offset + 0.6e-3) / 1.2e-3) ** 2
+    a, b, rs = fit_shunt(offset, i4, offset / 25e3, 0.2e-3, 4e-3)
+    assert a == pytest.approx(-0.6e-3, abs=1e-12)
+    assert b == pytest.approx(1.2e-3, rel=1e-9)
+    assert rs == pytest.approx(25e3, rel=1e-9)
+
+
+def test_shunt_needs_points_and_a_falling_offset():
+    offset = np.linspace(0, 1e-3, 5)
+    with pytest.raises(FitError, match="three"):
+        fit_shunt(offset, np.full(5, 10e-3), offset / 25e3, 0.2e-3, 4e-3)
+    i4 = np.linspace(0.5e-3, 3e-3, 5)
+    with pytest.raises(FitError, match="does not fall"):
+        fit_shunt(1e-3 * np.sqrt(i4 / 1e-3), i4, offset / 25e3, 0.2e-3, 4e-3)
+    falling = 1.2e-3 * np.sqrt(1e-3 / i4)
+    with pytest.raises(FitError, match="R_S"):
+        fit_shunt(falling, i4, -falling / 25e3, 0.2e-3, 4e-3)
 
 
 # comparison

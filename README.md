@@ -91,7 +91,7 @@ and ff at -40 and 105 C, resistors and capacitors moving with the transistors) a
 | bias_startup_time (own) | 20 us | 9.4 us | ff_hot | schematic (hs_bias alone) | met |
 | equaliser_tracking (own): abs(d5 - d1) | 5 mV | 1.30 mV | ss_hot | schematic (hs_sense with M1, M5, R3, M6 and M7 copied round it) | met |
 | core_ratio (own, signoff/core.toml): M1:M5 with equal drains at 2.5 and 4 mA | 199.6 to 200.4 | 200.0 | every corner | extracted hs_core | met |
-| model_vin: model Vin against the whole circuit's, 2.5 to 4 mA at 0 and 2 mA of load, Icarus and Verilator | 50 mV | 23.6 mV (2.3 to 11.5 mV at the other corners) | ff_hot, 2.5 mA with 2 mA load | model from block runs, against the extracted core | met (aim 20 mV missed at ff_hot, pending) |
+| model_vin: model Vin against the whole circuit's, 2.5 to 4 mA at 0 and 2 mA of load, Icarus and Verilator | 50 mV | 6.81 mV (0.84 to 4.35 mV at the other corners) | ff_hot, 2.5 mA with 2 mA load | model from block runs, against the extracted core | met |
 | model_rin (own): the model's Rin | 600 to 1000 ohm | 655.6 to 896.8 ohm | ff_cold, ss_hot | model from block runs | met |
 | model_reference_vout (own): Vout of the whole-circuit steps that model_vin compares with | 1.746 to 1.854 V | 1.7996 to 1.8015 V | ss_cold, ff_hot | extracted core | met |
 | psrr (stretch): LDO mode at 10 kHz | 40 dB | 39.8 dB | ss_cold | extracted core | missed, gates nothing |
@@ -120,9 +120,10 @@ node fed by one current and finds the node voltage by bisection, so current shar
 Each instance reads a parameter file (`+params=FILE`, or `+params<i>=FILE` for instance i) whose format, keys
 and equations are in the datasheet, section Real-number model.
 
-The model bench (`benches/model.py`, a command bench of `signoff/humshunt.toml`) runs four blocks at the corner
+The model bench (`benches/model.py`, a command bench of `signoff/humshunt.toml`) runs five blocks at the corner
 that signoff gives (the power stage alone, the reference branch with the input floor, the quiescent current of
-the other four cells, A1 with M1), fits the model's parameters from them and writes the parameter file. It then
+the other four cells, A1 with M1, A3 driving M4), fits the model's parameters from them and writes the
+parameter file. It then
 runs the whole circuit over the ohmic steps from 2.5 to 4 mA at 0 and 2 mA of load, runs the model in both
 simulators at the same pin currents and prints the largest Vin difference of each as `vin_err_mv`. The whole
 circuit's Vout at those steps is a row of its own, because the comparison only holds where it regulates.

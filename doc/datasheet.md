@@ -64,10 +64,15 @@ from block runs, never from the whole-circuit curve it is compared with.
 
 In shunt-LDO mode an instance's input is the larger of its ohmic line and its floor:
 
-Vin = max(line_v0_v + line_rin_ohm·Iin, floor_offset_v + floor_vout_gain·Vtarget + floor_rin_ohm·Iin),
+Vin = max(line_v0_v + line_rin_ohm·(Iin - Ishunt), floor_offset_v + floor_vout_gain·Vtarget + floor_rin_ohm·Iin),
 with Vtarget = vout_gain·Vref.
 
-M1 passes Ipass = k·mirror/((k + 1)·mirror + 1)·(Iin - iq_a), and M4 takes what the load and the divider do not.
+M1 passes Ipass = k·mirror/((k + 1)·mirror + 1)·(Iin - iq_a), and M4 takes I4 = Ipass - Iload - Vtarget/divider_ohm.
+A3 holds that current with S a few tenths of a mV above R, and R_S turns the offset into extra current in M5 and
+M1, so the line carries Ishunt = (k + 1)·(mirror + 1)/rs_ohm·(a3_offset_v + a3_sqrt_v·sqrt(1 mA/I4)). I4 is
+held at 0.2 mA or more in that term, because under it M4 is nearly off and the lift takes over. For example,
+with the parameters that the model bench fits at ff_hot, 2.5 mA in and 2 mA of load leave M4 about 0.2 mA and
+give Ishunt = 43 uA, against 5 uA without load, so Vin sits about 27 mV lower.
 The output is Vout = Vtarget - vout_rpass_ohm·Ipass, limited by dropout to Vin - dropout_ohm·(Iload + Vtarget/divider_ohm),
 and falls in proportion when Ipass cannot cover the load. In LDO mode the input current is
 ldo_iq_a + Iload + Vout/divider_ohm. The group finds its node voltage by a fixed count of bisection steps on
@@ -81,11 +86,11 @@ the sum of the instances' currents.
 | iq_a | hs_bias, A1, A3 and hs_sense with the core's nodes held, Vin ramped slowly |
 | vout_gain, vout_rpass_ohm, divider_ohm | A1 with M1, Vout against M1's current |
 | ldo_iq_a | The whole cell in LDO mode with M1 held off, so M4 carries the bleed alone |
+| a3_offset_v, a3_sqrt_v, rs_ohm | hs_bias and A3 driving M4, with S swept against R: the offset against M4's current from 0.2 to 4 mA, and R_S from its current |
 
-The model leaves out A3's finite gain. With 2 mA of load near 2.5 mA of input, M4 carries only a fraction of a
-milliampere, S sits a few mV above R, and the transistors then draw up to about 35 uA more than the model at
-the same Vin. This is the largest part of the model's error at ff_hot. The model also draws the soft knee
-between floor and line as a sharp corner, and it does not model the relaxation seen at 0.5 mA of input.
+The model draws the soft knee between floor and line as a sharp corner, leaves the floor without A3's offset,
+and does not model the relaxation seen at 0.5 mA of input. Its Vin is compared with the transistors' only from
+2.5 to 4 mA.
 
 ## Layout
 
