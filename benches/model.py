@@ -1,14 +1,5 @@
 #!/usr/bin/env python3
-"""Model bench: the real-number model's parameters from block simulations, then its Vin against the whole circuit's.
-
-The blocks (benches/model/*.sp) run at the corner that signoff gives: the power stage alone (k, the M7:M6
-mirror, M1's dropout resistance), the reference branch with the input floor at 1.8 and 1.2 V out, the quiescent
-current of the other four cells against Vin, A1 with M1 for Vout against M1's current, and A3 driving M4 for the
-offset between S and R that M4's current takes. Their fits are written
-as the model's parameter file. The whole circuit then runs the ohmic steps from 2.5 to 4 mA at 0 and 2 mA of load,
-and the model, in Icarus and in Verilator, is asked for Vin at the same pin currents. The whole circuit's Vout at
-those steps is printed too, because the comparison means something only where it regulates.
-"""
+"""Model bench: the real-number model's parameters from block runs, and its Vin against the whole circuit's."""
 
 import os
 import re
@@ -185,6 +176,7 @@ def main():
         write_parameters(parameters_file, parameters,
                          [f"Humshunt model parameters at corner {corner}, written by benches/model.py from block runs"])
 
+        # the whole circuit over the ohmic steps, and the model at the same pin currents in both simulators
         log = run_deck(folder, "whole", ROOT / "benches" / "model" / "whole.sp", header, netlist,
                        [ROOT / "cells" / "humshunt.spice", ROOT / "benches" / "application.spice"])
         points = whole_circuit(log)

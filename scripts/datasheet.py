@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet table and curves from the last signoff run in build/signoff, with the model's long records.
-
-Run by `make datasheet` after `make signoff`. It rewrites doc/datasheet.md from its generated heading on and the
-PNG files in doc/datasheet/, and says so in both.
-"""
+"""Datasheet table and curves from the last signoff run, with the model's long records (make datasheet)."""
 
 import csv
 import math
