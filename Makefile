@@ -24,8 +24,9 @@ gds:
 plots: gds
 	$(PYTHON_EXE) layout/plot.py
 
-# the datasheet's table and curves from the last signoff run in build/signoff, with the model's long records
-datasheet:
+# the datasheet's table and curves from the last signoff run in build/signoff, with the model's long records,
+# and the layout picture
+datasheet: plots
 	$(PYTHON) scripts/datasheet.py
 
 # every configuration, whole; only a last line of SIGNOFF PASS is signed off

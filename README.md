@@ -182,7 +182,7 @@ drawn core and its planted layout fault.
 | `make sim` | The regulator's benches at the typical corner, one table row a bench |
 | `make crossings` | The short benches at four crossings of process, temperature, supply and passives, written to `doc/crossings.md` |
 | `make mismatch` | Fixed-seed mismatch at tt (100 samples of sharing, 30 of function and ohmic), written to `doc/mismatch.md` |
-| `make datasheet` | After `make signoff`: the table of `doc/datasheet.md` and its curves in `doc/datasheet/`, with the model's long records (Vin against Iin finely swept, a chain of eight) run in Icarus |
+| `make datasheet` | After `make signoff`: the table of `doc/datasheet.md`, its curves in `doc/datasheet/` with the model's long records (Vin against Iin finely swept, a chain of eight) run in Icarus, and the layout picture |
 | `signoff sim signoff/humshunt.toml BENCH --corner tt` | One bench at one corner, while designing |
 
 The tools are ngspice, Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`), the sky130A kit under
