@@ -58,7 +58,7 @@ only, fingers merged) with the other four cells as schematics (transistors, esti
 marks this "extracted core". core_ratio is hs_core's extracted netlist alone. The model rows compare the
 model, whose parameters come from block runs at each corner, with the same extracted-core circuit. The figures are
 taken from `bash .ci/run` (which runs `signoff run` on `signoff/humshunt.toml` and `signoff/core.toml`) with an
-empty HOME on a clean clone of commit 5f8077d on 2026-12-22, 637 s on 8 cores. "Worst" is over the five corners of the specification (tt, ss
+empty HOME on a clean clone of commit ddb89b7 on 2026-12-23, 596 s on 8 cores. "Worst" is over the five corners of the specification (tt, ss
 and ff at -40 and 105 C, resistors and capacitors moving with the transistors) and, where the row asks for it, over
 8 fixed-seed mismatch samples.
 
