@@ -112,7 +112,8 @@ def table(rows, values):
             least, typical, greatest = "not measured", "", ""
         name = spec["name"] + (" (stretch)" if spec.get("stretch") else "")
         source = SOURCES.get(spec["name"], SOURCES.get(spec["bench"], WHOLE_CIRCUIT))
-        lines.append(f"| {name} | {spec['about']} | {limit_text(spec)} | {least} | {typical} | {greatest} | "
+        about = spec["about"].replace("|", "\\|")
+        lines.append(f"| {name} | {about} | {limit_text(spec)} | {least} | {typical} | {greatest} | "
                      f"{spec.get('unit', '')} | {source} |")
     return lines
 

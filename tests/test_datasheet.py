@@ -68,6 +68,13 @@ def test_table_row():
     assert "| not measured |" in lines[4]
 
 
+def test_table_escapes_bars():
+    rows = [{"name": "tracking", "about": "largest |d5 - d1|", "max": 5, "unit": "mV", "config": "humshunt",
+             "bench": "sense_block"}]
+    line = table(rows, {"humshunt": {"tracking": [("tt", 0.2)]}})[2]
+    assert line.startswith("| tracking | largest \\|d5 - d1\\| | at most 5 | 0.2 |")
+
+
 def test_echoed(tmp_path):
     path = write(tmp_path / "run.log", "vout_v = 1.8001\nnoise\nvout_v = 1.7999\npoint = 0 1 2.5e-3\n")
     assert echoed(path, "vout_v") == [[1.8001], [1.7999]]
