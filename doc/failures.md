@@ -266,11 +266,11 @@ made it worse (48.2 mV), because each offset belongs to its own slope. The floor
 
 ## Model without A3's offset
 With the floor mended the model still read 23.6 mV under the whole circuit at ff_hot, 2.5 mA in and 2 mA of
-load, and 11.5 mV at ss_hot. The whole circuit's Vin at 2 mA of load sat 25 mV (2.5 mA) to 5.6 mV (4 mA) under
+load, and 11.5 mV at ss_hot (clean-clone CI run of 5f8077d). The whole circuit's Vin at 2 mA of load sat 25 mV (2.5 mA) to 5.6 mV (4 mA) under
 the unloaded one at ff_hot. With M4 carrying only 0.17 mA, A3 needs S about 2.4 mV further above R than with
 M4 at 2.2 mA (a block run of A3 driving M4), and R_S turns that into about 39 uA more input current. The model
 now fits that offset against M4's current from a block run and adds its current to the line: 6.8 mV at ff_hot
-and under 4.4 mV elsewhere.
+and under 4.4 mV elsewhere (`signoff sim signoff/humshunt.toml model` at the five corners, and the same in CI).
 
 ## Model bench on a circuit that does not regulate
 The planted mirror fault (M7 at three times M6) moves the whole circuit onto its floor at ff_hot, where it
