@@ -12,8 +12,8 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 from modelfit import (  # noqa: E402
-    FitError, fit_floor, fit_line, fit_output, fit_shunt, floor_against_vout, input_curve, knee, largest_error,
-    read_columns, states, write_parameters)
+    FitError, echoed, fit_floor, fit_line, fit_output, fit_shunt, floor_against_vout, input_curve, knee,
+    largest_error, read_columns, states, write_parameters)
 
 BLOCKS = ["core", "line", "support", "output", "shunt"]
 SIMULATORS = ["icarus", "verilator"]
@@ -24,7 +24,6 @@ LINE_DROP, FLOOR_DROP = 0.05, 0.1
 SHUNT_RANGE = (0.2e-3, 4e-3)
 SETTLED = 21e-6
 VREF = 0.9
-NUMBER = r"([-+0-9.eE]+)"
 
 
 def run_deck(folder, name, body, header, netlist, extra=()):
@@ -40,24 +39,8 @@ def run_deck(folder, name, body, header, netlist, extra=()):
     return log
 
 
-def echoed(log, name, count):
-    """Every line 'name = v1 v2 ...' that a deck echoed, as rows of count numbers, none of them preset to -1."""
-    rows = []
-    for match in re.finditer(rf"^{name} = (.*)$", log, re.MULTILINE):
-        try:
-            values = [float(word) for word in match.group(1).split()]
-        except ValueError:
-            raise FitError(f"'{name}' line does not parse: {match.group(0)}") from None
-        if len(values) != count:
-            raise FitError(f"'{name}' line holds {len(values)} values, not {count}")
-        rows.append(values)
-    if not rows:
-        raise FitError(f"no '{name}' line in the log")
-    return rows
-
-
 def block_parameters(folder, logs):
-    """The model's parameters and a few figures for the datasheet, from the block runs."""
+    """The model's parameters and the knee current, from the block runs."""
     ratio = echoed(logs["core"], "ratio", 2)[0]
     mirror = echoed(logs["core"], "mirror", 2)[0]
     vdrop = echoed(logs["core"], "dropout", 1)[0][0]
@@ -86,7 +69,7 @@ def block_parameters(folder, logs):
         offsets[float(vout)], floor_rin = fit_floor(vin[on_floor], iin[on_floor], FLOOR_LOWEST, FLOOR_SPAN, floor_rin)
     floor_offset, floor_gain = floor_against_vout(offsets)
 
-    # quiescent current and M1's current at mid-range
+    # quiescent current at mid-range
     vin_mid = float(np.interp(LINE_LOW + LINE_SPAN / 2, curve[1], curve[0]))
     iq_mid = float(np.interp(vin_mid, support_vin, iq))
 

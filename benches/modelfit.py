@@ -1,6 +1,7 @@
 """Parameters of the real-number model from block simulations, and the model's error against the transistors."""
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -33,6 +34,23 @@ def read_columns(path, names):
             raise FitError(f"{path}: no column {name}")
         columns.append(data[:, header.index(name.lower())])
     return columns
+
+
+def echoed(text, name, count=None):
+    """Every line 'name = v1 v2 ...' that a deck echoed into its log, as rows of numbers, count of them a row
+    where count is given."""
+    rows = []
+    for match in re.finditer(rf"^{re.escape(name)} = (.*)$", text, re.MULTILINE):
+        try:
+            values = [float(word) for word in match.group(1).split()]
+        except ValueError:
+            raise FitError(f"'{name}' line does not parse: {match.group(0)}") from None
+        if not values or (count is not None and len(values) != count):
+            raise FitError(f"'{name}' line holds {len(values)} values, not {count}")
+        rows.append(values)
+    if not rows:
+        raise FitError(f"no '{name}' line")
+    return rows
 
 
 def input_curve(line_vin, iref, support_vin, iq, k, mirror):

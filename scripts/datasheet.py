@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 import simulate  # noqa: E402
-from modelfit import FitError, read_columns  # noqa: E402
+from modelfit import FitError, echoed, read_columns  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 GENERATED = "## Figures of the last run"
@@ -120,21 +120,12 @@ def table(rows, values):
 
 # Bench outputs
 
-def echoed(path, name):
-    """The values that a deck echoed as 'name = value', in order."""
+def echoed_file(path, name):
+    """The values that a deck echoed as 'name = value' into its log file, in order."""
     path = Path(path)
     if not path.is_file():
         raise DatasheetError(f"{path} is missing")
-    found = []
-    for line in path.read_text().splitlines():
-        if line.startswith(f"{name} = "):
-            try:
-                found.append([float(word) for word in line.split("=", 1)[1].split()])
-            except ValueError:
-                raise DatasheetError(f"{path}: '{line}' does not parse") from None
-    if not found:
-        raise DatasheetError(f"{path} has no '{name}' line")
-    return found
+    return echoed(path.read_text(), name)
 
 
 def model_points(simulator, parameters, points, workdir):
@@ -190,9 +181,9 @@ def plot_input(run, out, note):
         curve = model_points("icarus", folder / "humshunt_params.txt", [(i, 0.0, 0.9) for i in currents],
                              work / f"input_{corner}")
         axis.plot(curve[:, 0] * 1e3, curve[:, 3], color=colour, lw=1, label=corner)
-        points = np.array(echoed(folder / "model_whole.log", "point"))
+        points = np.array(echoed_file(folder / "model_whole.log", "point"))
         axis.plot(points[:, 2] * 1e3, points[:, 3], "o", color=colour, ms=3)
-        below = [value[0] for value in echoed(run / "spec" / "belowrange" / corner / "run.log", "vin_mean_v")]
+        below = [value[0] for value in echoed_file(run / "spec" / "belowrange" / corner / "run.log", "vin_mean_v")]
         axis.plot([0.5, 1.0, 1.5, 2.0], below, "s", color=colour, ms=3, mfc="none")
     axis.set_xlabel("Iin (mA)")
     axis.set_ylabel("Vin (V)")
@@ -207,7 +198,7 @@ def plot_output(run, out, note):
     axis = fig.add_subplot(111)
     loads = [0, 1, 2]
     for index, corner in enumerate(CORNERS):
-        values = [value[0] for value in echoed(run / "spec" / "output" / corner / "run.log", "vout_v")]
+        values = [value[0] for value in echoed_file(run / "spec" / "output" / corner / "run.log", "vout_v")]
         if len(values) != 9:
             raise DatasheetError(f"output at {corner}: {len(values)} values, not 9")
         grid = np.array(values).reshape(3, 3)

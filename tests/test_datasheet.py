@@ -5,7 +5,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
-from datasheet import DatasheetError, echoed, limit_text, read_values, summary, table  # noqa: E402
+from datasheet import DatasheetError, echoed_file, limit_text, read_values, summary, table  # noqa: E402
 
 
 def write(path, text):
@@ -75,13 +75,8 @@ def test_table_escapes_bars():
     assert line.startswith("| tracking | largest \\|d5 - d1\\| | at most 5 | 0.2 |")
 
 
-def test_echoed(tmp_path):
-    path = write(tmp_path / "run.log", "vout_v = 1.8001\nnoise\nvout_v = 1.7999\npoint = 0 1 2.5e-3\n")
-    assert echoed(path, "vout_v") == [[1.8001], [1.7999]]
-    assert echoed(path, "point") == [[0.0, 1.0, 2.5e-3]]
-    with pytest.raises(DatasheetError, match="no 'vin_mean_v'"):
-        echoed(path, "vin_mean_v")
-    with pytest.raises(DatasheetError, match="does not parse"):
-        echoed(write(tmp_path / "bad.log", "vout_v = high\n"), "vout_v")
+def test_echoed_file(tmp_path):
+    path = write(tmp_path / "run.log", "vout_v = 1.8001\nnoise\nvout_v = 1.7999\n")
+    assert echoed_file(path, "vout_v") == [[1.8001], [1.7999]]
     with pytest.raises(DatasheetError, match="missing"):
-        echoed(tmp_path / "none.log", "vout_v")
+        echoed_file(tmp_path / "none.log", "vout_v")

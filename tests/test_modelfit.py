@@ -8,8 +8,8 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 from modelfit import (  # noqa: E402
-    FitError, fit_floor, fit_line, fit_output, fit_shunt, floor_against_vout, input_curve, knee, largest_error,
-    read_columns, states, write_parameters)
+    FitError, echoed, fit_floor, fit_line, fit_output, fit_shunt, floor_against_vout, input_curve, knee,
+    largest_error, read_columns, states, write_parameters)
 
 
 def write_table(path, names, rows):
@@ -56,6 +56,22 @@ def test_columns_not_finite(tmp_path):
     path.write_text("v-sweep iref\n1.0 2e-6\n1.1 nan\n")
     with pytest.raises(FitError, match="finite"):
         read_columns(path, ["iref"])
+
+
+# echoed lines
+
+def test_echoed():
+    log = "ratio = 200 199.5\nnoise\nratio = 201 200\npoint = 0 1 2.5e-3\n"
+    assert echoed(log, "ratio", 2) == [[200.0, 199.5], [201.0, 200.0]]
+    assert echoed(log, "point") == [[0.0, 1.0, 2.5e-3]]
+    with pytest.raises(FitError, match="not 3"):
+        echoed(log, "ratio", 3)
+    with pytest.raises(FitError, match="no 'dropout'"):
+        echoed(log, "dropout", 1)
+    with pytest.raises(FitError, match="does not parse"):
+        echoed("ratio = high 2\n", "ratio", 2)
+    with pytest.raises(FitError):
+        echoed("ratio = \n", "ratio")
 
 
 # block curve
