@@ -49,12 +49,14 @@ CROSSINGS := fs_hot_low sf_cold_high ss_cold_low ff_hot_high
 CROSSING_BENCHES := function ohmic startup loadstep belowrange
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),build/crossings/$(bench).$(corner).txt))
 
-# fixed-seed mismatch at tt, outside CI
+# fixed-seed mismatch, outside CI: sharing at tt and at ff_cold (where its ramp peaks), function and ohmic at tt
 SHARING_SAMPLES_FULL := 100
+SHARING_COLD_SAMPLES_FULL := 30
 MISMATCH_SAMPLES_FULL := 30
 SHARING_SAMPLES ?= $(SHARING_SAMPLES_FULL)
+SHARING_COLD_SAMPLES ?= $(SHARING_COLD_SAMPLES_FULL)
 MISMATCH_SAMPLES ?= $(MISMATCH_SAMPLES_FULL)
-MISMATCH_BENCHES := sharing function ohmic
+MISMATCH_RUNS := sharing.tt.$(SHARING_SAMPLES) sharing.ff_cold.$(SHARING_COLD_SAMPLES) function.tt.$(MISMATCH_SAMPLES) ohmic.tt.$(MISMATCH_SAMPLES)
 MISMATCH_JOBS ?= 2
 
 # The tables keep doc/*.md up to its "## Results" heading and rewrite the rest. A bench that crashes or misses a
@@ -87,29 +89,29 @@ build/crossings/%.txt:
 mismatch: gds
 	@rm -rf build/mismatch
 	@mkdir -p build/mismatch
-	@for bench in $(MISMATCH_BENCHES); do \
-	  samples=$(MISMATCH_SAMPLES); [ $$bench = sharing ] && samples=$(SHARING_SAMPLES); \
-	  echo "$(SIGNOFF) sim signoff/humshunt.toml $$bench --corner tt --samples $$samples -j $(MISMATCH_JOBS)"; \
+	@for run in $(MISMATCH_RUNS); do \
+	  bench=$${run%%.*}; rest=$${run#*.}; corner=$${rest%.*}; samples=$${rest##*.}; \
+	  echo "$(SIGNOFF) sim signoff/humshunt.toml $$bench --corner $$corner --samples $$samples -j $(MISMATCH_JOBS)"; \
 	  start=$$(date +%s); \
-	  $(SIGNOFF) sim signoff/humshunt.toml $$bench --corner tt --samples $$samples -j $(MISMATCH_JOBS) \
-	    --out build/mismatch/$$bench > build/mismatch/$$bench.txt 2>&1; \
-	  echo $$(( $$(date +%s) - start )) > build/mismatch/$$bench.seconds; \
+	  $(SIGNOFF) sim signoff/humshunt.toml $$bench --corner $$corner --samples $$samples -j $(MISMATCH_JOBS) \
+	    --out build/mismatch/$$bench.$$corner > build/mismatch/$$bench.$$corner.txt 2>&1; \
+	  echo $$(( $$(date +%s) - start )) > build/mismatch/$$bench.$$corner.seconds; \
 	done
 	@{ sed -n '1,/^## Results/p' doc/mismatch.md; \
 	  echo; \
-	  echo "Run of $$(date -u +%Y-%m-%d) on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells benches signoff || echo ' with uncommitted changes'), at tt on $(MISMATCH_JOBS) cores. Every figure is from the schematic cells round the extracted core."; \
-	  if [ $(SHARING_SAMPLES) -lt $(SHARING_SAMPLES_FULL) ] || [ $(MISMATCH_SAMPLES) -lt $(MISMATCH_SAMPLES_FULL) ]; then \
-	    echo "This is a short run. The full one takes $(SHARING_SAMPLES_FULL) samples of sharing and $(MISMATCH_SAMPLES_FULL) of function and ohmic."; \
+	  echo "Run of $$(date -u +%Y-%m-%d) on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells benches signoff || echo ' with uncommitted changes'), on $(MISMATCH_JOBS) cores. Every figure is from the schematic cells round the extracted core."; \
+	  if [ $(SHARING_SAMPLES) -lt $(SHARING_SAMPLES_FULL) ] || [ $(SHARING_COLD_SAMPLES) -lt $(SHARING_COLD_SAMPLES_FULL) ] || [ $(MISMATCH_SAMPLES) -lt $(MISMATCH_SAMPLES_FULL) ]; then \
+	    echo "This is a short run. The full one takes $(SHARING_SAMPLES_FULL) samples of sharing at tt, $(SHARING_COLD_SAMPLES_FULL) at ff_cold and $(MISMATCH_SAMPLES_FULL) of function and ohmic."; \
 	  fi; \
 	  echo; \
-	  echo "| Bench | Samples | Seconds | Figures over the samples (schematic) | Rows (schematic) |"; \
-	  echo "|---|---|---|---|---|"; \
-	  for bench in $(MISMATCH_BENCHES); do \
-	    log=build/mismatch/$$bench.txt; \
-	    samples=$(MISMATCH_SAMPLES); [ $$bench = sharing ] && samples=$(SHARING_SAMPLES); \
-	    figures=$$(sed -n "s/^$$bench tt mismatch: //p" $$log); \
+	  echo "| Bench | Corner | Samples | Seconds | Figures over the samples (schematic) | Rows (schematic) |"; \
+	  echo "|---|---|---|---|---|---|"; \
+	  for run in $(MISMATCH_RUNS); do \
+	    bench=$${run%%.*}; rest=$${run#*.}; corner=$${rest%.*}; samples=$${rest##*.}; \
+	    log=build/mismatch/$$bench.$$corner.txt; \
+	    figures=$$(sed -n "s/^$$bench $$corner mismatch: //p" $$log); \
 	    rows=$$(sed -n -e 's/; [0-9]* values.*//' -e 's/^row //p' $$log | awk 'NR > 1 { printf "<br>" } { printf "%s", $$0 }'); \
-	    echo "| $$bench | $$samples | $$(cat build/mismatch/$$bench.seconds) | $${figures:-no figures: $$(tail -n 1 $$log)} | $$rows |"; \
+	    echo "| $$bench | $$corner | $$samples | $$(cat build/mismatch/$$bench.$$corner.seconds) | $${figures:-no figures: $$(tail -n 1 $$log)} | $$rows |"; \
 	  done; } > build/mismatch/table.md
 	@mv build/mismatch/table.md doc/mismatch.md
 

@@ -24,7 +24,7 @@ x20 vin20 vout20 vrs iset20 lset en20 app_shunt
 * Vin over the last 20 us, more than one period of the relaxation seen at 1.0 and 1.5 mA (about 16 us).
 * Each measure is preset, so a failed one prints a ripple of 2e6 mV and a mean of -1 V instead of the last case's.
 .control
-save v(vin05) v(vin10) v(vin15) v(vin20)
+save v(vin05) v(vin10) v(vin15) v(vin20) v(vout05) v(vout10) v(vout15) v(vout20)
 tran 10n 80u
 foreach current 05 10 15 20
   let vhigh = 1e3
@@ -41,6 +41,9 @@ foreach current 05 10 15 20
     echo "ripple_mv = $&ripple"
   end
   echo "vin_mean_v = $&vmean"
+
+  let peak = vecmax(v(vout{$current}))
+  echo "vout_peak_v = $&peak"
 end
 .endc
 .end

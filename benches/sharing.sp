@@ -50,6 +50,11 @@ foreach pair 00 20 02 22
   let peakbma = peakb*1000
   echo "ramp_peak_ma = $&peakama"
   echo "ramp_peak_ma = $&peakbma"
+
+  let peakva = vecmax(v(va{$pair}))
+  let peakvb = vecmax(v(vb{$pair}))
+  echo "peak_1v8_v = $&peakva"
+  echo "peak_1v2_v = $&peakvb"
 end
 
 * the datasheet's sharing curves, both instances unloaded

@@ -1,4 +1,4 @@
-Humshunt slow ramp: the sharing pair on a 0 to 6 mA input ramp of 1 ms
+Humshunt slow ramp: two sharing pairs on a 0 to 6 mA input ramp of 1 ms
 .param vdd=3.3
 .include cells/hs_bias.spice
 .include cells/hs_a1.spice
@@ -20,9 +20,15 @@ xsrc vin iset app_source
 xa vin va vrsa lset0 app_member vknee=1.0
 xb vin vb vrsb lset2 app_member vknee=0.6
 
+* the same pair unloaded on its own input, where the outputs overshoot most; its pin currents are printed
+* apart as unloaded_peak_ma
+xsrcu vinu iset app_source
+xc vinu vc vrsa lset0 app_member vknee=1.0
+xd vinu vd vrsb lset0 app_member vknee=0.6
+
 * peak pin current over the ramp and the 20 us hold, split and outputs at the end of the hold
 .control
-save i(v.xa.vpin) i(v.xb.vpin) v(va) v(vb)
+save i(v.xa.vpin) i(v.xb.vpin) i(v.xc.vpin) i(v.xd.vpin) v(va) v(vb) v(vc) v(vd)
 tran 100n 1.02m
 let peaka = 1
 let peakb = 1
@@ -44,6 +50,16 @@ echo "peak_ma = $&peakbma"
 echo "share_max_pct = $&share"
 echo "vout_high_v = $&vhigh"
 echo "vout_low_v = $&vlow"
+
+* output peaks of both pairs over the ramp and the hold
+let peak18 = max(vecmax(v(va)), vecmax(v(vc)))
+let peak12 = max(vecmax(v(vb)), vecmax(v(vd)))
+echo "vout_peak_1v8_v = $&peak18"
+echo "vout_peak_1v2_v = $&peak12"
+let peakc = vecmax(i(v.xc.vpin))*1000
+let peakd = vecmax(i(v.xd.vpin))*1000
+echo "unloaded_peak_ma = $&peakc"
+echo "unloaded_peak_ma = $&peakd"
 
 * largest instantaneous split while the pins carry more than 1 mA together (no row)
 let pina = i(v.xa.vpin)

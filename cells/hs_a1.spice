@@ -7,8 +7,8 @@ XMtail tail ib vin vin sky130_fd_pr__pfet_g5v0d10v5 w=32 l=2 ad=9.28 as=9.28 pd=
 
 * soft start: a second reference device whose gate ramps at 0.2 V/us from power-up; the lower of the
 * two gates wins, so vout follows the ramp instead of overshooting while M1 charges 100 pF
-XMsoftsrc soft ib vin vin sky130_fd_pr__pfet_g5v0d10v5 w=6.4 l=4 ad=1.86 as=1.86 pd=13.38 ps=13.38  $ 1 uA; l=4 keeps the ramp rate, a faster soft start relaxes the 1 mA floor at ff hot
-XCsoft soft vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ 5 pF, 0.9 V in 4.5 us
+XMsoftsrc soft ib vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2.4 l=4 ad=0.7 as=0.7 pd=5.58 ps=5.58  $ 0.375 uA; at 0.2 V/us the 1.2 V output of a pair overshot where the ramp ends
+XCsoft soft vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ 5 pF, 0.9 V in 12 us
 XMinsoft na soft tail tail sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ matched to the vref device
 
 * supply detector: current flows once vin clears Vsg + Vgs, about where A1 and A3 wake up
@@ -32,6 +32,20 @@ XMarmpu3 arm3 vss arm4 vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0
 XMarmpu4 arm4 vss vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ series stack
 XMarm soft arm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.6 as=0.6 pd=4.6 ps=4.6  $ empties Csoft
 
+* dropout: vin within a |Vtp| of vout, or under it
+XMdropsense fine vout vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ on while vin clears vout
+XMdroppd1 fine vin drop2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ 80 um in four, under 1 uA
+XMdroppd2 drop2 vin drop3 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ series stack
+XMdroppd3 drop3 vin drop4 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ series stack
+XMdroppd4 drop4 vin vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ series stack
+XRtrk vlow trk vss sky130_fd_pr__res_high_po w=0.35 l=90  $ 500 kohm, vlow onto the track gate
+XMtrkoff trk fine vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds the track off outside a dropout, as in an overload
+
+* soft start following vout down: while vlow reports vout well low, soft is tied to fb, so after a dropout the
+* output ramps back up from where it fell. This works where the detector above still conducts (ff hot) and
+* where vin falls too far for it (ss hot)
+XMsofttrack soft trk fbin vss sky130_fd_pr__nfet_05v0_nvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ native, so vlow near 1.3 V still turns it on in a dropout
+
 * first stage, PMOS pair into diode loads
 XMinref na vref tail tail sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ wide for gm near weak inversion
 XMinfb nb fbin tail tail sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ matched to the vref side
@@ -39,7 +53,7 @@ XMloada na na vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.
 XMloadb nb nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ diode load, pole well above 20 MHz
 
 * vout low: vlow rises to vin once the vref side carries under a quarter of its share, about 140 mV of error
-* on vout, and A3 then holds M4 off. Without it an instance whose floor followed a collapsed vout could sit with
+* on vout, and A3 then holds M4 at its floor. Without it an instance whose floor followed a collapsed vout could sit with
 * M1 and M4 both on and take the pair's current (1 ms ramp, ff hot)
 XMlowsense vlow na vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ copy of the vref side, 5 uA at balance
 XMlowth vlow ib vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1.25 uA threshold
@@ -54,7 +68,15 @@ XMup gp nc vin vin sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 
 XR1 vout fb vss sky130_fd_pr__res_high_po w=1.41 l=381  $ 88 kohm, 10 uA at 1.8 V
 XR2 fb vss vss sky130_fd_pr__res_high_po w=1.41 l=381  $ equal to R1
 
-* Miller capacitor, the only one in the loop
+* M1's gate pulled up on fast input edges, where A1's 30 uA cannot slew it; at a steady vin the edge diode
+* carries nothing, so the loops do not see it
+XCedge vin edge sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ 0.5 pF, 2 uA at 4 V/us
+XMedgediode edge edge vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ takes the edge current
+XMedgemirror ez edge vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ times 4
+XMedgeturn ez ez vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ turn-round diode
+XMedgeup gp ez vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ times 4, 32 uA at 4 V/us
+
+* Miller capacitor, the only one in the compensation
 XCm vout gp sky130_fd_pr__cap_mim_m3_1 w=70 l=70  $ 9.8 pF, splits the gp and vout poles
 
 * estimated wire loads
@@ -75,4 +97,11 @@ Cw_arm2 arm2 vss 1f
 Cw_arm3 arm3 vss 1f
 Cw_arm4 arm4 vss 1f
 Cw_vlow vlow vss 5f
+Cw_edge edge vss 3f
+Cw_ez ez vss 3f
+Cw_fine fine vss 3f
+Cw_trk trk vss 3f
+Cw_drop2 drop2 vss 1f
+Cw_drop3 drop3 vss 1f
+Cw_drop4 drop4 vss 1f
 .ends hs_a1

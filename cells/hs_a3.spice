@@ -97,8 +97,10 @@ XMbstdiode bx bx vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd
 XMbsten bs vout vin vin sky130_fd_pr__pfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ enable, off on the floor where vin is close to vout
 XMbst gs bx bs vin sky130_fd_pr__pfet_g5v0d10v5 w=12 l=1 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ times 6; times 8 lets one instance of the pair grab 4.8 mA on the 1 ms ramp at ff hot
 
-* M4 held off while A1 reports vout well below its target
-XMgsoff gs vlow vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ outruns the 16 uA that A3 can put into gs
+* M4 held at the gs floor while A1 reports vout well below its target. Pulled to ground instead, M4 turned fully off
+* on every low-output report at the input floor, and the output then swung up to 1.97 V
+XMgsoff gs vlow vfloor vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ outruns the 16 uA that A3 can put into gs
+XMgsoffhard gs vlow vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ weak, loses to A3; with A3's bias gone in a dropout it takes M4 off, so M4 cannot drain the input
 
 * M4 bleed in LDO mode
 XMbleedsrc bleed ib vin vin sky130_fd_pr__pfet_g5v0d10v5 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ 3 uA

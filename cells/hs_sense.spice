@@ -27,7 +27,7 @@ XMfsink vfl nbias vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 p
 * input floor in series with R3, between its two parts. Below the line the two devices saturate and hold
 * Rtop at the higher of Vgs6 + Vsg and vout + n Ut ln(ratio), so Iref = (Vin - Rtop)/R3a falls away steeply
 * and the input stays at the larger of the line and the floor
-XMfloorgs Rmid R Rtop Rtop sky130_fd_pr__pfet_g5v0d10v5 w=200 l=1 nf=8 ad=29 as=29 pd=216 ps=216  $ floor near Vgs6 + Vsg while vout is still low, wide so it is in deep triode on the line
+XMfloorgs Rmid R Rtop Rtop sky130_fd_pr__pfet_g5v0d10v5 w=400 l=1 nf=16 ad=58 as=58 pd=432 ps=432  $ floor near Vgs6 + Vsg while vout is still low; at w=200 its knee reached 2.5 mA at ss, -40 C, resistors low
 XMfloor Rfloor vfl Rmid Rmid sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 nf=4 ad=14.5 as=14.5 pd=108 ps=108  $ floor just over vout, placed next to its reference diode; wide for a sharp knee
 
 * input pair, d5 on the mirror side

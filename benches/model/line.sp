@@ -16,7 +16,7 @@ set wr_singlescale
 set wr_vecnames
 foreach target 1.8 1.2
   alter Vout dc=$target
-  dc Vin 1.5 5.5 0.01
+  dc Vin 1.2 5.5 0.01
   let iref = i(vcore)
   let drop = v(Rtop) - v(Rfloor)
   wrdata line{$target}.dat iref drop

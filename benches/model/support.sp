@@ -1,6 +1,7 @@
 * Model block: quiescent current of hs_bias, A1, A3 and hs_sense, with the nodes that the core sets held where
-* the loops hold them; vin ramps slowly so the bias start-up and soft start have settled
-Vin vin 0 PWL(0 0 2u 1.6 20u 1.6 120u 5.5)
+* the loops hold them; vin holds while the bias start-up and soft start settle, dips to 1.2 V, where the floor of
+* a 1.2 V output sits at ff_hot, and then ramps slowly
+Vin vin 0 PWL(0 0 2u 1.6 20u 1.6 25u 1.2 30u 1.2 130u 5.5)
 Vbias vin vin_bias 0
 Va1 vin vin_a1 0
 Va3 vin vin_a3 0
@@ -34,12 +35,12 @@ Vpgnd_l pgnd_l 0 0
 .control
 set wr_singlescale
 set wr_vecnames
-tran 50n 120u
+tran 50n 130u
 let iq = i(vbias) + i(va1) + i(va3) + i(vsense)
 wrdata support.dat v(vin) iq
 let ldo_supply = -1
 let ldo_bleed = -1
-meas tran ldo_supply avg i(vsup) from=110u to=120u
-meas tran ldo_bleed avg i(vpgnd_l) from=110u to=120u
+meas tran ldo_supply avg i(vsup) from=120u to=130u
+meas tran ldo_bleed avg i(vpgnd_l) from=120u to=130u
 echo "ldo = $&ldo_supply $&ldo_bleed"
 .endc

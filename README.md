@@ -189,6 +189,18 @@ The tools are ngspice, Magic, Netgen, KLayout with its Python module (`$PYTHON_E
 `$PDK_ROOT`, Icarus Verilog (`iverilog -g2012`, version 13 here) and Verilator (5.046 here) for the model, Python 3
 with numpy, pytest and matplotlib (the datasheet's curves), and `signoff`.
 
+To set up a machine as CI does, make a virtual environment under `build/` (Debian's Python needs the package
+`python3-venv` for it, and refuses a plain `pip install` into the system), install `requirements.txt` there and put
+its `bin/` first on `PATH`:
+
+    python3 -m venv build/venv
+    build/venv/bin/python -m pip install -r requirements.txt
+    export PATH="$PWD/build/venv/bin:$PATH"
+    make test
+
+`.ci/run` does exactly this, after installing with apt whatever of make, patch, git, Icarus, Verilator and
+python3-venv is missing.
+
 ## Layout of the repository
 
 | Folder | Contents |

@@ -278,3 +278,74 @@ relaxes and Vout falls to 1.74 V with 2 mA of load. The model bench first stoppe
 row of the run read "not measured" and the fault would have counted as a crash rather than a catch. The bench
 now prints the whole circuit's Vout at each compared step as a figure with its own row (model_reference_vout),
 and model_rin reads the fault at every corner.
+
+## Over-voltage clamp on M4
+A comparator of a tap 1.5 % under fb against vref, which put 40 uA into M4's gate once vout passed 2·Vref by 1.5 %,
+was tried first for the output peaks. It turned the 1.2 V instance of a pair into a clamp: once M4 was held on,
+A3's pull opened M1, vout stayed at the threshold and the instance took the pair's current (9.5 mA of the slow
+ramp's 6 mA pair at tt, a 97.5 % share in the sharing bench at ff_hot). Its 40 uA also stepped gs by 0.48 V across
+A3's zero resistor, so the dropout return rang (1.97 V at ss_hot, 1.91 V at ff_hot). A shunt device that clamps its
+own output grabs current by construction, so the clamp was dropped and the peaks were taken at their causes
+below. Single bench runs of sharing, slowramp and startup on the working tree, schematic cells round the extracted
+core.
+
+## Output overshoot in a group start-up
+In the sharing pair's 1 us ramp both M1 gates lag vin, because A1 pulls gp up with 30 uA against M1's gate and
+Cm while vin rises at about 4.5 V/us, so both outputs follow vin to about 1.05 V before M4 turns on. The 1.2 V
+output then overshot to 1.504 V at ss_hot. Attempts, each on the sharing bench (schematic cells round the
+extracted core):
+1. A1's second stage twice as strong (60 uA both ways): 1.311 V at ss_hot, but the ramp peak rose to 4.33 mA
+   at tt, 4.68 mA at ff_hot and 5.55 mA at ff_cold, because the pair then absorbed less of the edge.
+2. A capacitor from vin to gp: 2 pF gave 1.300 V, 5 pF 1.242 V and 8 pF 1.245 V at ss_hot; 10 pF lifted the ramp
+   peak to 4.63 mA at ss_cold. With 5 pF the rest of the overshoot came from the end of the soft-start ramp.
+   The capacitor also cost the shunt loop 6 deg at ff_hot (41.9 deg with no load, the stability row failed).
+3. A soft start at 0.1 and then 0.075 V/us with the capacitor: 1.205 V worst, but the stability row still failed.
+4. Kept: an edge pull-up on gp (0.5 pF from vin into a diode, mirrored four times onto gp) that carries current
+   only while vin rises fast, so no loop sees it, and the soft start at 0.075 V/us. With the edge pull-up at
+   sixteen times the edge current the ramp peak reached 7.5 mA at ss_cold; at four times the 1.2 V output peaks
+   at 1.219 V and the ramp at 3.53 mA (ff_cold).
+
+## Dropout return
+The soft start is now re-armed from the output as well as from the supply detector: while A1 reports vout well low
+and vin is within a |Vtp| of vout (a dropout, not an overload), a native switch ties the soft-start node to fb, so
+the output ramps back from where it fell. Tried on the start-up bench's dropout case (schematic cells round the
+extracted core):
+1. The switch as a g5v0d10v5 NMOS on vlow alone: 1.850 V at ss_hot and 1.823 V at ff_hot, but with vin at 1.34 V
+   in the ss_hot gap its gate drive is too small, and any other change moved ss_hot to 1.91 V.
+2. The switch native: 1.801 V at both hot corners, but in an overload (the stability bench's lift case) soft then
+   followed fb, A1 balanced on its own output and the lift loop kept 26 deg at ff_hot.
+3. Kept: the native switch gated by a dropout sense (a PMOS from vin with its gate on vout), so it acts in a
+   dropout only: 1.801 V at ss_hot and ff_hot, and the lift case back at 112 deg.
+
+## Floor knee at ss, -40 C with low resistors
+At this crossing the Vgs floor (R + Vsg) reached the line's 2.5 mA point and Rin read 595.4 ohm. The floor device on
+R is now twice as wide (w = 400 um), so it sits about nUt ln 2 lower and bends more sharply: 616 ohm in the ohmic
+bench at that crossing, now a row of its own in CI. It costs the shunt loop 4 deg with no load at ff_hot (47.7 deg).
+
+## Light input and the slow pair ramp
+At 0.5 mA and on the 1 ms pair ramp the output still swings (1.3 to 1.97 V at tt). The waveforms show that A1's
+tail runs short of headroom at the floor (0.7 to 4 uA of its 10 uA with vin at 1.85 to 1.99 V at tt, 2 to 8 uA
+at ff_cold), its vout-low detector then fires, M4 is held off and M1 charges the output. Attempts, each on the
+below-range bench at 0.5 mA (schematic cells round the extracted core unless said):
+1. The floor's reference diode on an ideal 1.8 V source instead of vout (a diagnosis, not a design): the output
+   still swung from 1.58 to 1.91 V at tt, so the floor following vout is not the whole cause.
+2. A second reference diode on A1's tail node, so the floor sits over A1's headroom: ripple 20.6 mV at tt, but
+   Rin fell to 436 ohm at ss, -40 C with low resistors. Narrower diodes (lower floor) gave 9.8 mV at tt and
+   540 ohm, or 294 mV at tt and 568 ohm.
+3. The same with A1's tail and input pair twice as wide (less headroom needed): 6.9, 16, 14, 10 and 0 mV at the
+   five corners and 590 ohm at the crossing, but 372 mV at tt with the schematic core in place of the extracted
+   one, and the pair's 1.2 V output peaked at 1.55 V at ss_hot. Not robust, not kept.
+4. The vout-low threshold made a quarter of the fb side's current, so a starved tail does not read as a low
+   output: 301 mV at tt.
+5. R3a as one segment instead of two (a steeper floor; schematic core): 286 mV at tt and 614 ohm.
+6. The vout-low report holding M4 at the gs floor (the level where M4 carries about 10 uA) instead of pulling
+   its gate to ground: the ripple fell to 5.3 mV or less at every corner and nothing overshot, but the 0.5 mA
+   output settled at 1.29 to 1.55 V, and in the ss_hot dropout M4 stayed partly on and drained the input
+   (2.29 V on the return).
+7. Kept: the same with a weak device that still pulls the gate to ground once A3 has lost its bias. The 0.5 mA
+   output never passes 1.802 V at any corner and the dropout return is 1.801 V, but at 0.5 mA the output sits
+   at 1.34 to 1.80 V and swings by 0.9 to 341 mV, and on the 1 ms pair ramp the outputs still reach 1.89 V and
+   1.41 V at ff_hot.
+The variants moved the figures between corners in a way that no sizing trend explains, which reads as a loop
+with little margin at the floor rather than one wrong size. The rows on the 0.5 mA case and the slow ramp's
+outputs stay open.

@@ -6,21 +6,23 @@ do not show the spread. CI runs 8 fixed-seed samples at tt on four rows: sharing
 specification, and our own function_mismatch (Vout, 1.746 to 1.854 V) and ohmic_mismatch (Rin, 600 to 1000 ohm).
 Every sample must meet the row's limit.
 
-Eight samples only catch a spread that is already large. `make mismatch` runs the same benches deeper at tt, with
+Eight samples only catch a spread that is already large. `make mismatch` runs the same benches deeper, with
 signoff's fixed seeds, and rewrites the results below, failures included:
 
-| Bench | Samples | Rows that sample it |
-|---|---|---|
-| sharing | 100 | sharing_split, sharing_ramp |
-| function | 30 | function_mismatch |
-| ohmic | 30 | ohmic_mismatch |
+| Bench | Corner | Samples | Rows that sample it |
+|---|---|---|---|
+| sharing | tt | 100 | sharing_split, sharing_ramp |
+| sharing | ff_cold | 30 | sharing_split, sharing_ramp |
+| function | tt | 30 | function_mismatch |
+| ohmic | tt | 30 | ohmic_mismatch |
 
-The design review of the first whole circuit (finding F12) asks for a share of 53 % or less over the 100 samples
-and a Vout sigma of 6 mV or less. The rows hold the specification's limits, so read those two targets from the
-figures. The counts can be lowered for a quick check, for example `make mismatch SHARING_SAMPLES=10
-MISMATCH_SAMPLES=10`, and the table then says how many samples it holds. A sample of sharing takes about a minute on
-one core, so the full run needs about an hour on two cores. Each bench's full output is kept in
-build/mismatch/BENCH.txt.
+Sharing also runs at ff_cold because the ramp peaks highest there: at 30 samples it reached 4.02 mA in one sample of
+the drawn-core review, a depth that the tt run does not show. The design reviews ask for a share of 53 % or less
+over the 100 samples at tt, a ramp peak of 3.6 mA or less over the 30 at ff_cold, and a Vout sigma of 6 mV or less.
+The rows hold the specification's limits, so read those targets from the figures. The counts can be lowered for a
+quick check, for example `make mismatch SHARING_SAMPLES=10 SHARING_COLD_SAMPLES=10 MISMATCH_SAMPLES=10`, and the
+table then says how many samples it holds. A sample of sharing takes about a minute on one core, so the full run
+needs about 80 minutes on two cores. Each run's full output is kept in build/mismatch/BENCH.CORNER.txt.
 
 ## Results
 
