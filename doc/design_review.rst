@@ -3,8 +3,8 @@ Humshunt design review
 
 The plan was reviewed before design work by readers who had only the requirements and the plan. Each finding
 below came with a failing case worked by hand, and the plan was changed before the first circuit. The last
-column gives the result of this landing: every figure is from the schematic at the five corners of the
-specification (``signoff run signoff/humshunt.toml``), unless it says otherwise.
+column gives the result as the clean-clone CI run of commit 8c55ba5 printed it (``signoff run`` on every
+configuration, five corners, schematic cells round the extracted core), unless it names another run.
 
 .. list-table::
    :header-rows: 1
@@ -22,7 +22,7 @@ specification (``signoff run signoff/humshunt.toml``), unless it says otherwise.
        sizing gives 45 degrees.
      - Cm from vout to gp is A1's only Miller capacitor; A1's first stage has diode loads.
      - stability_ldo
-     - Met, 71.2 deg worst (ff_hot)
+     - Met, 67.9 deg worst (LDO mode, no load, ff_hot)
    * - DR2
      - serious
      - An LDO probe in the A1-to-gp wire also cuts the shunt loop.
@@ -40,44 +40,44 @@ specification (``signoff run signoff/humshunt.toml``), unless it says otherwise.
      - LDO mode with no load leaves M1 at 60 uA, so the output pole falls under the crossover.
      - M4 bleeds about 0.3 mA in LDO mode through a replica of M4.
      - stability_ldo, LDO mode at 0 and 2 mA
-     - Met, 71.2 deg worst (LDO mode, 0 mA, fb probe, ff_hot); 75.6 deg at the d1 probe
+     - Met, 67.9 deg worst (LDO mode, 0 mA, fb probe, ff_hot); 78.1 deg at the d1 probe
    * - DR5
      - serious
      - A drain-tracking error of 20 mV with M1 in triode moves k by 3.4 %.
      - M1 saturated; hs_sense holds M5's drain at M1's within 5 mV.
      - ohmic at ff_cold and ff_hot; equaliser_tracking (own row)
-     - Met, 0.35 mV worst; the core ratio bench waits for the drawn core
+     - Met, equaliser_tracking 1.30 mV worst (ss_hot); core_ratio 200.0 on the extracted core
    * - DR6
      - serious
      - Two M5 units against 200 M1 units gives k = 100.
      - k = 200 by count: 400 and 2 fingers of one size.
      - ohmic
-     - Met, 649 to 944 ohm
+     - Met, 652.9 to 926.5 ohm
    * - DR7
      - blocking
      - The vin node adds an integrator, and a high-impedance S adds a pole near the shunt crossover.
      - S tied to R through R_S (25 kohm in this landing). The shunt crossover is 1.0 to 2.1 MHz at 2 mA of load; with
        no load the loop crosses on the plateau of A3's zero, 3.9 to 6.5 MHz.
      - stability_shunt, single and pair
-     - Met, 62.2 deg worst (no load, ff_hot)
+     - Met, 47.7 deg worst (no load, ff_hot). The wider Vgs floor device of F18 took 4 deg of it
    * - DR8
      - serious
      - M1:M5 mismatch at L = 0.5 um puts the split near 55 % at 3 sigma.
      - L = 1.2 um; M6 and M7 of 300 um2 each; Rin centred near 780 ohm.
      - sharing_split with 8 seeded samples
-     - Met, 52.9 % worst at tt; the 100-sample run outside CI is not written yet
+     - Met, 54.09 % worst of 8 samples (ff_cold); the deeper runs are under F12 and F15
    * - DR9
      - blocking
      - A late or absent reference closes M1 and Vin runs to the source's compliance.
      - A3's pull segment opens M1 through a bounded sink when M4 is fully on.
      - startup: vin_peak_v with vref 10 us late
-     - Met, 3.59 V worst over all start-up cases
+     - Met, 3.55 V worst over all start-up cases (ss_hot)
    * - DR10
      - serious
      - A1 sinking 0.9 mA from gp at start-up either wins over the clamp or leaves the ohmic line.
      - A1's drive is bounded to 30 uA both ways; lift and pull are probed in their own wires.
      - stability_shunt (lift, pull); sharing_ramp
-     - Met: lift and pull 82.8 deg or more, sharing_ramp 3.63 mA worst
+     - Met: lift 105.7 deg and pull 77.5 deg or more, sharing_ramp 3.97 mA worst of 8 samples (ss_cold)
    * - DR11
      - serious
      - An open ldo_en with a pull-up reads LDO mode during a fast Vin ramp.
@@ -89,13 +89,13 @@ specification (``signoff run signoff/humshunt.toml``), unless it says otherwise.
      - At 2.5 mA and ff_hot the load step is drawn from C_src and undershoots 150 to 280 mV.
      - M1 with drive in hand, shunt crossover near 1 MHz.
      - loadstep at 2.5 mA
-     - Met, 29.3 mV worst; the fast-N slow-P crossing outside CI is not run yet
+     - Met, 33.8 mV worst (ss_cold); the crossings are under F13
    * - DR13
      - minor
      - R3's temperature coefficient uses half the Rin window.
      - None: R3 is res_high_po, and ngspice drops res_xhigh_po's coefficient.
      - ohmic at ss_hot and ff_cold
-     - Met, 944 ohm at ss_hot and 649 ohm at ff_cold
+     - Met, 926.5 ohm at ss_hot and 652.9 ohm at ff_cold
    * - DR14
      - minor
      - 100 kohm across C_src lowers the measured Rin.
@@ -108,7 +108,7 @@ specification (``signoff run signoff/humshunt.toml``), unless it says otherwise.
      - An NMOS pass device Mq driven from vin; S sits near Vgs6. Mq is native, because an enhancement device
        would need eq above vin at the Vin floor with a 1.8 V output.
      - sharing at ss_cold
-     - sharing is judged at tt with mismatch; the 1.2 V instance regulates at every corner in the stability bench
+     - Met: sharing_vout_1v2 1.1997 to 1.2013 V at the five corners
 
 Cases from a second reading of the plan
 ---------------------------------------
@@ -129,19 +129,19 @@ Cases from a second reading of the plan
        vetoed only while the current is below the line; the late-reference start-up prints settle_us and the
        final Vout, held by a row of our own.
      - startup_late_reference, startup_settle
-     - Met, Vout 1.7995 to 1.8018 V over all corners
+     - Met, Vout 1.7997 to 1.8012 V over all corners
    * - R2
      - The probe in d1 also opens Cm's inner loop and overstates the LDO margin.
      - A1's own path is probed in its feedback lead (fb) with Cm in place, printed under pm_ldo_deg.
      - stability_ldo
-     - Met; the fb probe reads 4 to 13 deg under the d1 probe in every case, and its worst (LDO mode,
-       0 mA, ff_hot), is the row's worst (71.2 deg)
+     - Met; the fb probe reads under the d1 probe in every case, and its worst (LDO mode, 0 mA, ff_hot) is
+       the row's worst (67.9 deg)
 
 Review of the first whole circuit
 ---------------------------------
 
-The first landing was read again as at a design review. Each case below is closed or open as the schematic
-run of the latest landing shows (``signoff run signoff/humshunt.toml`` on a clean clone, five corners).
+The first landing was read again as at a design review. Each result below is from the clean-clone CI run of
+commit 8c55ba5 (five corners, schematic cells round the extracted core) unless it names another run.
 
 .. list-table::
    :header-rows: 1
@@ -159,36 +159,33 @@ run of the latest landing shows (``signoff run signoff/humshunt.toml`` on a clea
      - Two floor devices in series with R3 (one near Vgs6 + Vsg, one just over vout) make Iref fall away below the
        floor; a clamp keeps the equaliser working in dropout.
      - belowrange_ripple, belowrange_ripple_light, slowramp_peak, slowramp_split
-     - 1.0 to 2.0 mA met at every corner; 0.5 mA open (1183 mV at ss_hot, held at ss_cold and ff_cold); slow ramp
-       met (3.21 mA worst, ss_hot) once the supply detector conducts under the ss_cold floor; the 1 us ramp of
-       sharing_ramp met again (3.93 mA worst of 8 samples, ff_cold) with A3's start-up boost and shorter bias
-       mirrors
+     - 1.0 to 2.0 mA met at every corner (0.016 mV worst); 0.5 mA open, see F14 (341 mV at ff_cold); slow ramp
+       met (3.01 mA worst, ff_hot); sharing_ramp met (3.97 mA worst of 8 samples, ss_cold)
    * - F2
      - serious
      - After a 5 us dropout Vout returns to 1.87 to 1.90 V.
      - A Vsg + Vgs supply detector in A1 re-arms the soft start and holds M1's gate while it is off.
      - startup_dropout_peak
-     - 1.80 to 1.81 V at tt, ss_cold and ff_cold; open at ff_hot (1.97 V) and ss_hot (2.58 V), where A3's pull
-       holds M1 on through the gap
+     - Met, 1.801 V worst (ff_hot) since the soft start follows vout in a dropout (F17)
    * - F3
      - serious
      - Outputs follow Vin before the loops wake; the 1.2 V output overshoots by up to 290 mV.
      - The same hold of M1's gate.
      - startup_peak, startup_overshoot_1v2
-     - Met: 1.8 V peak 1.828 V worst, 1.2 V overshoot 2.1 % worst (ss_hot)
+     - Met: 1.8 V peak 1.831 V worst (ff_hot), 1.2 V overshoot 1.45 % worst (ss_cold)
    * - F4
      - serious
      - settle_us taken against each case's own final value; the open pin has no figure.
      - Settling against 2 Vref for every case, a row on every final Vout.
      - startup_settle, startup_final, startup_final_1v2
-     - Met, 9.3 us worst
+     - Met, 17.3 us worst (ss_cold, with the slower soft start of F16)
    * - F5
      - serious
      - The pair probed only at d1; rising crossings not judged; resistive loads; lift and pull state not shown.
      - fb probes in both pair cases, d1 under pm_inner_deg, rising crossings judged, sink loads, state rows.
      - stability_ldo, stability_inner, stability_lift_m4, stability_lift_current, stability_pull_m4,
        stability_pull_current
-     - Met; LDO 68.4 deg and shunt 59.8 deg worst (ff_hot)
+     - Met; LDO 67.9 deg and shunt 47.7 deg worst (ff_hot)
    * - F6
      - serious
      - sharing checks neither output.
@@ -200,44 +197,116 @@ run of the latest landing shows (``signoff run signoff/humshunt.toml`` on a clea
      - Bias outputs drive a dummy diode; the equaliser bench holds S with a source.
      - Real next-stage loads and a start-up time; S built from R_S, M6, R3 and M7.
      - bias_startup_time, equaliser_tracking
-     - Met, 8.4 us and 1.30 mV worst
+     - Met, 9.41 us (ff_hot) and 1.30 mV (ss_hot) worst
    * - F8
      - serious
      - res_high_po at w = 1 um, a width the kit does not draw.
      - Every resistor at 0.35, 0.69 or 1.41 um; R3 at 1.41 um.
      - ohmic, ohmic_mismatch
-     - Met, 635 to 940 ohm
+     - Met, 652.9 to 926.5 ohm, and 760.8 to 818.3 ohm over 8 samples at tt
    * - F9
      - serious
      - Five nfet_05v0_nvt in blocks on vin.
      - Mq moved into hs_sense; three attempts to replace the natives, and three for the boost pair added later,
        are in the design failure notes.
      - none
-     - Open, listed (seven natives)
+     - Open, listed (eight natives since the soft-start track switch of F17)
    * - F10
      - serious
      - A1's tail and A3's pull reference source in triode at ff_hot on the Vin floor.
      - Bias mirrors four times wider at the same current.
      - operating point at ff_hot, 2.5 mA in, 2 mA load (not a row)
-     - Tail 0.17 V and pull reference 0.17 V of margin with the mirrors at l = 2 (same W/L); the bias spread
-       itself is unchanged (2.9 to 9.0 uA)
+     - Tail 0.17 V and pull reference 0.17 V of margin with the mirrors at l = 2 (same W/L), from the operating
+       point run of the first-circuit review, not run again since; bias_startup 2.91 to 8.99 uA
    * - F11
      - minor
      - hs_bias's mirror pair in triode; pdmid has no wire load.
      - Longer cascode resistor; wire load on pdmid.
      - the same operating point
-     - 0.14 V of margin at ff_hot with its cascodes at l = 2
+     - 0.14 V of margin at ff_hot with its cascodes at l = 2, from the same operating point run, not run again
    * - F12
      - serious
      - Vout sigma 15.7 mV over 30 samples; share 54.78 % worst of 100.
      - A1's input pair 80 um2, loads and mirrors four times larger.
      - function_mismatch, ohmic_mismatch, ``make mismatch``
-     - Recorded by ``make mismatch``: over 100 samples at tt the worst share is 54.78 % (aim 53 %, open) and
-       Vout sigma 7.3 mV over 30 (aim 6 mV, open); every CI sample row met
+     - Recorded by ``make mismatch`` on commit 8c55ba5: over 100 samples at tt the worst share is 55.07 %
+       (sample 44), over the specification's 55 %, and Vout sigma is 7.8 mV over 30 (aims 53 % and 6 mV); every
+       CI sample row met. Open, listed
    * - F13
      - minor
      - Rin 991 ohm at the ff, hot, resistors-high crossing with mismatch.
      - Recorded with ``make crossings``.
      - ``make crossings``
-     - Recorded by ``make crossings``: Rin 563 ohm at ss_cold_low (open), 926 to 956 ohm at ff_hot_high; dropout
-       and 0.5 mA misses at two crossings each, listed
+     - Recorded by ``make crossings`` on commit 8c55ba5: Rin 616.2 to 964.6 ohm at the four crossings (ss_cold_low
+       now also a CI row, F18), every start-up row met including the dropout return; 0.5 mA open at fs_hot_low
+       (800 mV, Vout peak 1.870 V) and ss_cold_low, listed
+
+Review of the drawn core
+------------------------
+
+The drawn-core landing was read again as at a design review, and run in cases that no bench ran then: constant
+input currents below the range, a pair on a slow ramp, the output peaks of the sharing pair, a deeper mismatch run
+at ff_cold, and the dropout return. The common thread was the output, which overshot in every transient state that
+no row watched. Each result is from the clean-clone CI run of commit 8c55ba5 unless it names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 14 16
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Result
+   * - F14
+     - blocking
+     - A pair on a slow ramp, and one instance at a constant 0.5 mA, swing with Vout up to 1.94 V: below about 1 mA
+       A1's tail runs short of headroom at the floor, its vout-low report holds M4 off and M1 charges the output.
+     - A low-output report holds M4 at its gate floor instead of off (a weak device still takes it off once A3
+       has lost its bias). Seven attempts are in the design failure notes.
+     - belowrange_peak, belowrange_ripple_light, slowramp_output_1v8, slowramp_output_1v2
+     - Partly met. At 0.5 mA the output never passes 1.802 V at any corner, but settles at 1.34 to 1.80 V and
+       swings by up to 341 mV (ff_cold). On the 1 ms ramp the 1.8 V outputs reach 1.893 V (ff_cold) and the
+       1.2 V outputs 1.413 V (ff_hot); open, listed
+   * - F15
+     - serious
+     - sharing_ramp reaches 4.02 mA in one of 30 samples at ff_cold.
+     - ``make mismatch`` runs sharing at ff_cold as well (30 samples); the edge pull-up of F16 lowered the
+       nominal ff_cold peak from 3.63 to 3.53 mA.
+     - sharing_ramp, ``make mismatch``
+     - Not met: 4.06 mA in sample 27 of 30 at ff_cold (``make mismatch`` on commit 8c55ba5), 3.73 mA worst of
+       100 at tt; open, listed
+   * - F16
+     - serious
+     - The sharing pair's 1.2 V output peaks at 1.504 V (ss_hot) in the 1 us ramp: both M1 gates lag the input
+       edge, and the soft start's end adds the rest.
+     - An edge pull-up on gp that carries current only while vin rises fast, and the soft start at 0.075 V/us.
+     - sharing_peak_1v8, sharing_peak_1v2
+     - Met: 1.2191 V worst (ss_cold), the 1.8 V output 1.8012 V
+   * - F17
+     - serious
+     - After a 5 us dropout Vout returns to 2.03 V (ss_hot) and 1.94 V (ff_hot).
+     - In a dropout (vin within a abs(Vtp) of vout) with vout reported low, a native switch ties the soft-start
+       node to fb, so the output ramps back from where it fell. An over-voltage clamp on M4 was tried first and
+       made the 1.2 V instance of a pair take the pair's current.
+     - startup_dropout_peak
+     - Met, 1.801 V worst (ff_hot)
+   * - F18
+     - serious
+     - Rin 595.4 ohm at ss, -40 C, resistors low, where the Vgs floor reaches the 2.5 mA point.
+     - The Vgs floor device twice as wide; ss_cold_low is a corner of ``signoff/crossing.toml`` in CI.
+     - ohmic_cold_low (own)
+     - Met, 616.2 ohm
+   * - F19
+     - minor
+     - ``.ci/run`` installs with the system pip, which a Debian-managed Python refuses.
+     - A virtual environment under build/, with python3-venv from apt where it is missing.
+     - ``.ci/run``
+     - Built so; the clean-clone CI run of 8c55ba5 used it
+   * - F20
+     - minor
+     - This page gave results that no current run printed.
+     - Every result names its run, refreshed with this landing.
+     - this page
+     - Done; the operating-point results of F10 and F11 say that they were not run again

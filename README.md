@@ -27,7 +27,9 @@ The LDO loop (A1 and the PMOS pass device M1) holds vout. The shunt loop senses 
 more than the line allows (start-up, overload) it lifts M1's gate; when M4 is fully on and M1 carries less
 (a late or absent reference) it pulls M1's gate down through a bounded sink. The input therefore stays on its
 line Vin = Vgs6 + Rin·Iin in every state, which is what lets parallel instances share one current safely. At
-power-up A1 follows a soft-start ramp of 0.2 V/us, so the output does not overshoot while the loops wake up.
+power-up A1 follows a soft-start ramp of 0.075 V/us, so the output does not overshoot while the loops wake up, and
+while vin rises fast a small capacitor into a mirror pulls M1's gate up with it, so M1 does not carry a group's
+outputs up with the input edge; at a steady vin that mirror carries nothing.
 On a fast input edge the current is far below the line until M4 conducts, and A3's linear climb of gs would let
 Vin overshoot and the pair dump the input capacitor. A second, undegenerated pair on S against R adds up to
 12 uA into gs once the error passes about 40 mV, and stays off near balance, so the shunt loop keeps its
@@ -38,7 +40,11 @@ Vin falls under the larger of Vgs6 + Vsg and vout + n·Ut·ln(ratio), and Iref t
 instance carries no more than the line's current at the floor and Vout stays regulated from about 1 mA of input.
 A clamp holds the equaliser's copy of M1's drain about 0.15 V under vin, so in dropout M5 reads high and the shunt
 loop backs off. A Vsg + Vgs supply detector in A1 holds M1's gate off and re-arms the soft start while Vin is below
-the point where A1 and A3 work. Its diodes are wide, so it conducts under the floor at the slow cold corner.
+the point where A1 and A3 work. Its diodes are wide, so it conducts under the floor at the slow cold corner. The
+detector alone misses a dropout at the hot corners, so the soft start also follows vout down: while vin sits within
+a |Vtp| of vout and A1 reports vout well low, a native switch ties the soft-start node to the feedback node, and on
+the return the output ramps back up from where it fell. A low-output report holds M4 at the floor of its gate
+(near 10 uA) rather than off, which keeps a light input from swinging the output over 2·Vref.
 
 ## Ports
 
@@ -57,58 +63,65 @@ Every whole-circuit figure below simulates the drawn power stage hs_core from it
 only, fingers merged) with the other four cells as schematics (transistors, estimated wire loads); the table
 marks this "extracted core". core_ratio is hs_core's extracted netlist alone. The model rows compare the
 model, whose parameters come from block runs at each corner, with the same extracted-core circuit. The figures are
-taken from `bash .ci/run` (which runs `signoff run` on `signoff/humshunt.toml` and `signoff/core.toml`) with an
-empty HOME on a clean clone of commit ddb89b7 on 2026-12-23, 596 s on 8 cores. "Worst" is over the five corners of the specification (tt, ss
-and ff at -40 and 105 C, resistors and capacitors moving with the transistors) and, where the row asks for it, over
-8 fixed-seed mismatch samples.
+taken from `bash .ci/run` (which runs `signoff run` on `signoff/core.toml`, `signoff/crossing.toml` and
+`signoff/humshunt.toml`) with an empty HOME on a clean clone of commit 8c55ba5 on 2026-12-23. "Worst" is over the
+five corners of the specification (tt, ss and ff at -40 and 105 C, resistors and capacitors moving with the
+transistors) and, where the row asks for it, over 8 fixed-seed mismatch samples.
 
 | Row | Limit | Worst | At | Source | Status |
 |---|---|---|---|---|---|
 | function_typ, function: Vout in shunt-LDO (3 mA, 1 mA load) and LDO mode | 1.746 to 1.854 V | 1.7997 to 1.8023 V | ss_cold, ff_hot | extracted core | met |
-| function_mismatch (own): the same, 8 samples at tt | 1.746 to 1.854 V | 1.7855 to 1.8115 V | tt, samples 2 and 5 | extracted core | met |
-| output: Vout over 2.5 to 4 mA and 0 to 2 mA | 1.746 to 1.854 V | 1.7996 to 1.8015 V | ss_cold, ff_hot | extracted core | met |
-| ohmic: dVin/dIin from 2.5 to 4 mA | 600 to 1000 ohm | 648.5 to 925.6 ohm | ff_cold, ss_hot | extracted core | met |
-| ohmic_mismatch (own): the same, 8 samples at tt | 600 to 1000 ohm | 757.7 to 815.1 ohm | tt, samples 4 and 2 | extracted core | met |
-| sharing_split: larger share at 6 mA | 55 % | 53.3 % | ff_cold, sample 8 | extracted core | met |
-| sharing_ramp: peak of either instance in the 1 us ramp to 6 mA | 4.0 mA | 3.84 mA | ff_cold, sample 5 | extracted core | met |
-| sharing_vout_1v8, sharing_vout_1v2 (own): both outputs of the pair | within 3 % | 1.7997 to 1.8012, 1.1998 to 1.2013 V | ss_cold, ff_hot | extracted core | met |
-| stability_ldo: LDO loop, fb probe | 45 deg | 68.0 deg | ff_hot | extracted core | met |
-| stability_shunt: shunt loop, lift and pull | 45 deg | 51.6 deg | ff_hot | extracted core | met |
+| function_mismatch (own): the same, 8 samples at tt | 1.746 to 1.854 V | 1.7892 to 1.8203 V | tt, samples 7 and 2 | extracted core | met |
+| output: Vout over 2.5 to 4 mA and 0 to 2 mA | 1.746 to 1.854 V | 1.7995 to 1.8015 V | ss_cold, ff_hot | extracted core | met |
+| ohmic: dVin/dIin from 2.5 to 4 mA | 600 to 1000 ohm | 652.9 to 926.5 ohm | ff_cold, ss_hot | extracted core | met |
+| ohmic_cold_low (own, signoff/crossing.toml): the same at ss, -40 C, resistors low | 600 to 1000 ohm | 616.2 ohm | ss_cold_low | extracted core | met |
+| ohmic_mismatch (own): the same, 8 samples at tt | 600 to 1000 ohm | 760.8 to 818.3 ohm | tt, samples 1 and 4 | extracted core | met |
+| sharing_split: larger share at 6 mA | 55 % | 54.09 % | ff_cold, sample 1 | extracted core | met |
+| sharing_ramp: peak of either instance in the 1 us ramp to 6 mA | 4.0 mA | 3.97 mA | ss_cold, sample 5 | extracted core | met |
+| sharing_vout_1v8, sharing_vout_1v2 (own): both outputs of the pair | within 3 % | 1.7996 to 1.8012, 1.1997 to 1.2013 V | ss_cold, ff_hot | extracted core | met |
+| sharing_peak_1v8, sharing_peak_1v2 (own): output peaks in the 1 us ramp | within 3 % | 1.8012 V, 1.2191 V | ff_hot, ss_cold | extracted core | met |
+| stability_ldo: LDO loop, fb probe | 45 deg | 67.9 deg | ff_hot | extracted core | met |
+| stability_shunt: shunt loop, lift and pull | 45 deg | 47.7 deg | ff_hot | extracted core | met |
 | stability_inner (own): d1 probe | 45 deg | 78.1 deg | ff_hot | extracted core | met |
-| startup_settle: within 2 % of 2·Vref | 50 us | 9.35 us | ss_cold | extracted core | met |
-| startup_vin: peak Vin | 4.5 V | 3.70 V | ss_cold | extracted core | met |
+| startup_settle: within 2 % of 2·Vref | 50 us | 17.3 us | ss_cold | extracted core | met |
+| startup_vin: peak Vin | 4.5 V | 3.55 V | ss_hot | extracted core | met |
 | startup_final, startup_final_1v2, startup_late_reference (own) | 2·Vref ± 3 % | 1.7997 to 1.8033 V, 1.1998 to 1.2013 V | ss_cold, ff_hot | extracted core | met |
 | startup_peak (own): 1.8 V outputs | 1.854 V | 1.831 V | ff_hot | extracted core | met |
-| startup_overshoot_1v2 (own): unloaded 1.2 V output | 3 % | 2.25 % | ss_hot | extracted core | met |
-| startup_dropout_peak (own): Vout after a 5 us input dropout | 1.854 V | 2.03 V (1.80 to 1.82 V at tt, ss_cold, ff_cold; 1.94 V at ff_hot) | ss_hot | extracted core | missed, pending |
-| belowrange_ripple (own): Vin ripple at 1.0, 1.5 and 2.0 mA | 20 mV | 0.001 mV | tt | extracted core | met |
-| belowrange_ripple_light (own): the same at 0.5 mA | 20 mV | 262 mV (199 at ff_hot, 177 at ff_cold; held at ss_cold and ss_hot) | tt | extracted core | missed, pending |
-| slowramp_peak (own): pair on a 1 ms ramp to 6 mA | 4.0 mA | 3.53 mA | ff_hot | extracted core | met |
+| startup_overshoot_1v2 (own): unloaded 1.2 V output | 3 % | 1.45 % | ss_cold | extracted core | met |
+| startup_dropout_peak (own): Vout after a 5 us input dropout | 1.854 V | 1.801 V | ff_hot | extracted core | met |
+| belowrange_ripple (own): Vin ripple at 1.0, 1.5 and 2.0 mA | 20 mV | 0.016 mV | ss_hot | extracted core | met |
+| belowrange_ripple_light (own): the same at 0.5 mA | 20 mV | 341 mV (26.9 at tt, 20.2 at ff_hot; held at ss_cold and ss_hot) | ff_cold | extracted core | missed, pending |
+| belowrange_peak (own): Vout peak at 0.5 to 2.0 mA | 1.746 to 1.854 V | never over 1.802 V, but at 0.5 mA it settles at 1.34 V (ss_hot) to 1.71 V (ff_cold) | ss_hot | extracted core | missed, pending |
+| slowramp_peak (own): pair on a 1 ms ramp to 6 mA | 4.0 mA | 3.01 mA | ff_hot | extracted core | met |
 | slowramp_split (own): split after the 1 ms ramp | 55 % | 50.2 % | ff_hot | extracted core | met |
+| slowramp_output_1v8, slowramp_output_1v2 (own): output peaks on the 1 ms ramp, loaded and unloaded pairs | within 3 % | 1.893 V (ff_cold), 1.413 V (ff_hot) | ff_cold, ff_hot | extracted core | missed, pending |
 | loadstep: 0.2 to 2 mA undershoot | 150 mV | 33.8 mV | ss_cold | extracted core | met |
-| overhead: input current past M4 and the load, 4 mA in | 300 uA | 242.2 uA | tt | extracted core | met |
+| overhead: input current past M4 and the load, 4 mA in | 300 uA | 244.2 uA | tt | extracted core | met |
 | bias_startup: reference current after 1 us and 100 us ramps | 1 to 20 uA | 2.91 to 8.99 uA | ss_cold, ff_hot | schematic (hs_bias alone) | met |
 | bias_startup_time (own) | 20 us | 9.4 us | ff_hot | schematic (hs_bias alone) | met |
 | equaliser_tracking (own): abs(d5 - d1) | 5 mV | 1.30 mV | ss_hot | schematic (hs_sense with M1, M5, R3, M6 and M7 copied round it) | met |
 | core_ratio (own, signoff/core.toml): M1:M5 with equal drains at 2.5 and 4 mA | 199.6 to 200.4 | 200.0 | every corner | extracted hs_core | met |
-| model_vin: model Vin against the whole circuit's, 2.5 to 4 mA at 0 and 2 mA of load, Icarus and Verilator | 50 mV | 6.81 mV (0.84 to 4.35 mV at the other corners) | ff_hot, 2.5 mA with 2 mA load | model from block runs, against the extracted core | met |
-| model_rin (own): the model's Rin | 600 to 1000 ohm | 655.6 to 896.8 ohm | ff_cold, ss_hot | model from block runs | met |
-| model_reference_vout (own): Vout of the whole-circuit steps that model_vin compares with | 1.746 to 1.854 V | 1.7996 to 1.8015 V | ss_cold, ff_hot | extracted core | met |
-| psrr (stretch): LDO mode at 10 kHz | 40 dB | 39.8 dB | ss_cold | extracted core | missed, gates nothing |
+| model_vin: model Vin against the whole circuit's, 2.5 to 4 mA at 0 and 2 mA of load, Icarus and Verilator | 50 mV | 6.90 mV (1.13 to 4.18 mV at the other corners) | ff_hot | model from block runs, against the extracted core | met |
+| model_rin (own): the model's Rin | 600 to 1000 ohm | 655.4 to 896.7 ohm | ff_cold, ss_hot | model from block runs | met |
+| model_reference_vout (own): Vout of the whole-circuit steps that model_vin compares with | 1.746 to 1.854 V | 1.7995 to 1.8015 V | ss_cold, ff_hot | extracted core | met |
+| psrr (stretch): LDO mode at 10 kHz | 40 dB | 39.77 dB | ss_cold | extracted core | missed, gates nothing |
 | drift (stretch): Vout from -40 to 105 C, 11 temperatures | 100 ppm/C | 5.8 ppm/C | ff_hot | extracted core | met |
 
-`make mismatch` (100 samples of sharing, 30 of function and ohmic, at tt only, on commit a1c32af) reached a share of
-54.84 % (sigma 0.89 %), a ramp peak of 3.82 mA, a Vout sigma of 7.2 mV and Rin from 734.7 to 823.5 ohm, all with the
-extracted core. The design review's aims of 53 % and 6 mV are not reached and stand in `signoff/pending` as open
-items of our own. `make crossings` on the same commit is recorded in `doc/crossings.md`.
+`make mismatch` on commit 8c55ba5 (100 samples of sharing at tt, 30 at ff_cold, 30 of function and ohmic at tt,
+extracted core) goes deeper than CI and finds two misses of the specification's limits: a share of 55.07 % in one of
+the 100 samples at tt (sigma 0.88 %) and a ramp peak of 4.06 mA in one of the 30 at ff_cold (sigma 0.15 mA). The Vout
+sigma is 7.8 mV and Rin spans 757.5 to 818.3 ohm. These and the design review's aims (53 %, 3.6 mA, 6 mV) stand in
+`signoff/pending`. `make crossings` on the same commit is recorded in `doc/crossings.md`: every row but the 0.5 mA
+case holds at the four crossings, and Rin spans 616.2 to 964.6 ohm.
 
 The open items, with their reasons, are in `signoff/pending`, which CI prints. The crossings of the
 specification's ranges and the deeper mismatch runs are make targets outside CI, recorded in `doc/crossings.md`
 and `doc/mismatch.md`. The regulator has no logic: `ldo_en` is a static strap, so there is no logic bench, flow or
 logic fault.
 
-Seven native devices (A3's input, veto and boost pairs, the equaliser's Mq) stay after three recorded attempts
-each to replace them. The datasheet, `doc/datasheet.md`, gives every row with its least, typical and greatest
+Eight native devices (A3's input, veto and boost pairs, the equaliser's Mq and A1's soft-start track switch) stay;
+three recorded attempts each to replace the first seven missed a row, and the track switch has no gate drive as a thick-oxide
+device in a dropout. The datasheet, `doc/datasheet.md`, gives every row with its least, typical and greatest
 value, its source and its run, and the main curves.
 
 ## Real-number model

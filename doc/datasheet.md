@@ -26,7 +26,8 @@ The LDO loop (A1 and the pass device M1) holds vout. M5 copies M1's current at 1
 compared with Iref = (Vin - Vgs6)/R3, and A3 steers the shunt device M4 so that M1 carries 200·Iref. With a
 current source at the input, Vin therefore settles on the line Vin = V0 + Rin·Iin. Below about 2 mA the input
 follows a flatter floor instead, where the instance takes no more than the line's current, and its output stays
-regulated from about 1 mA of input. The design and its benches are described in the README.
+regulated from about 1 mA of input. At 0.5 mA it settles under the band (1.34 to 1.80 V over the corners) but
+never passes 2·Vref + 3 %. The design and its benches are described in the README.
 
 ## Pins
 

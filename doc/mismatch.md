@@ -26,10 +26,11 @@ needs about 80 minutes on two cores. Each run's full output is kept in build/mis
 
 ## Results
 
-Run of 2026-12-22 on commit a1c32af with uncommitted changes, at tt on 6 cores. Every figure is from the schematic cells round the extracted core.
+Run of 2026-12-23 on commit 8c55ba5 with uncommitted changes, on 5 cores. Every figure is from the schematic cells round the extracted core.
 
-| Bench | Samples | Seconds | Figures over the samples (schematic) | Rows (schematic) |
-|---|---|---|---|---|
-| sharing | 100 | 625 | ia=0.0027082..0.003275(sigma 8.86e-05), ib=0.0027219..0.0032887(sigma 8.86e-05), share_max_pct=50.011..54.84(sigma 0.889), va=1.7776..1.8244(sigma 0.00789), vb=1.1819..1.221(sigma 0.0076), vout_1v8_v=1.7775..1.8244(sigma 0.00789), vout_1v2_v=1.1819..1.221(sigma 0.0076), peaka=0.0029118..0.0037742(sigma 0.000159), peakb=0.002843..0.0038197(sigma 0.00018), ramp_peak_ma=2.843..3.8197(sigma 0.17) | sharing_split, met on the schematic: 54.8405 % (at most 55) at tt sample 96<br>sharing_ramp, met on the schematic: 3.81971 mA (at most 4) at tt sample 24<br>sharing_vout_1v8, met on the schematic: 1.80016 V (at least 1.746, at most 1.854) at tt<br>sharing_vout_1v2, met on the schematic: 1.20021 V (at least 1.164, at most 1.236) at tt |
-| function | 30 | 34 | vout_shunt=1.7878..1.8188(sigma 0.00712), vout_ldo=1.7839..1.8115(sigma 0.00736), vout_v=1.7839..1.8188(sigma 0.00718) | function_typ, met on the schematic: 1.80078 V (at least 1.746, at most 1.854) at tt<br>function, met on the schematic: 1.80078 V (at least 1.746, at most 1.854) at tt<br>function_mismatch, met on the schematic: 1.81876 V (at least 1.746, at most 1.854) at tt sample 27 |
-| ohmic | 30 | 98 | vlevel=2.3508..4.1732(sigma 0.408), ilevel=0.002497..0.0039965(sigma 0.0005), rin_ohm=734.66..823.45(sigma 12) | ohmic, met on the schematic: 785.944 ohm (at least 600, at most 1000) at tt<br>ohmic_mismatch, met on the schematic: 734.657 ohm (at least 600, at most 1000) at tt sample 29 |
+| Bench | Corner | Samples | Seconds | Figures over the samples (schematic) | Rows (schematic) |
+|---|---|---|---|---|---|
+| sharing | tt | 100 | 1024 | ia=0.0027079..0.0033025(sigma 8.3e-05), ib=0.0026944..0.003289(sigma 8.3e-05), share_max_pct=50.009..55.07(sigma 0.877), va=1.7779..1.8204(sigma 0.00726), vb=1.1734..1.2244(sigma 0.00783), vout_1v8_v=1.7779..1.8204(sigma 0.00726), vout_1v2_v=1.1734..1.2244(sigma 0.00783), peaka=0.0028975..0.0037339(sigma 0.00013), peakb=0.0029349..0.0037028(sigma 0.000147), ramp_peak_ma=2.8975..3.7339(sigma 0.139), peak_1v8_v=1.7779..1.8204(sigma 0.00726), peak_1v2_v=1.183..1.2276(sigma 0.00801) | sharing_split, missed on the schematic: 55.0701 % (at most 55) at tt sample 44<br>sharing_ramp, met on the schematic: 3.73389 mA (at most 4) at tt sample 57<br>sharing_vout_1v8, met on the schematic: 1.80013 V (at least 1.746, at most 1.854) at tt<br>sharing_vout_1v2, met on the schematic: 1.20018 V (at least 1.164, at most 1.236) at tt<br>sharing_peak_1v8, met on the schematic: 1.80013 V (at least 1.746, at most 1.854) at tt<br>sharing_peak_1v2, met on the schematic: 1.20363 V (at least 1.164, at most 1.236) at tt |
+| sharing | ff_cold | 30 | 353 | ia=0.0027505..0.0032335(sigma 9.77e-05), ib=0.0027636..0.0032467(sigma 9.77e-05), share_max_pct=50.011..54.136(sigma 1.01), va=1.7871..1.8214(sigma 0.00723), vb=1.1722..1.2264(sigma 0.00859), vout_1v8_v=1.7871..1.8214(sigma 0.00723), vout_1v2_v=1.1722..1.2264(sigma 0.00859), peaka=0.0032075..0.0039541(sigma 0.000142), peakb=0.0031506..0.0040645(sigma 0.000157), ramp_peak_ma=3.1506..4.0645(sigma 0.15), peak_1v8_v=1.7871..1.8214(sigma 0.00723), peak_1v2_v=1.1825..1.2268(sigma 0.00831) | sharing_split, met on the schematic: 54.1365 % (at most 55) at ff_cold sample 25<br>sharing_ramp, missed on the schematic: 4.06453 mA (at most 4) at ff_cold sample 27<br>sharing_vout_1v8, met on the schematic: 1.80003 V (at least 1.746, at most 1.854) at ff_cold<br>sharing_vout_1v2, met on the schematic: 1.20009 V (at least 1.164, at most 1.236) at ff_cold<br>sharing_peak_1v8, met on the schematic: 1.80004 V (at least 1.746, at most 1.854) at ff_cold<br>sharing_peak_1v2, met on the schematic: 1.20627 V (at least 1.164, at most 1.236) at ff_cold |
+| function | tt | 30 | 43 | vout_shunt=1.7882..1.8171(sigma 0.00654), vout_ldo=1.7738..1.8203(sigma 0.00892), vout_v=1.7738..1.8203(sigma 0.00777) | function_typ, met on the schematic: 1.80075 V (at least 1.746, at most 1.854) at tt<br>function, met on the schematic: 1.80075 V (at least 1.746, at most 1.854) at tt<br>function_mismatch, met on the schematic: 1.77384 V (at least 1.746, at most 1.854) at tt sample 22 |
+| ohmic | tt | 30 | 164 | vlevel=2.5018..4.0599(sigma 0.405), ilevel=0.0024971..0.0039964(sigma 0.0005), rin_ohm=757.47..818.34(sigma 10.9) | ohmic, met on the schematic: 785.38 ohm (at least 600, at most 1000) at tt<br>ohmic_mismatch, met on the schematic: 757.465 ohm (at least 600, at most 1000) at tt sample 25 |
