@@ -299,11 +299,12 @@ extracted core):
 2. A capacitor from vin to gp: 2 pF gave 1.300 V, 5 pF 1.242 V and 8 pF 1.245 V at ss_hot; 10 pF lifted the ramp
    peak to 4.63 mA at ss_cold. With 5 pF the rest of the overshoot came from the end of the soft-start ramp.
    The capacitor also cost the shunt loop 6 deg at ff_hot (41.9 deg with no load, the stability row failed).
-3. A soft start at 0.1 and then 0.075 V/us with the capacitor: 1.205 V worst, but the stability row still failed.
+3. A soft start at 0.1 and then 0.075 V/us with the capacitor: 1.21 V worst, but the stability row still failed.
 4. Kept: an edge pull-up on gp (0.5 pF from vin into a diode, mirrored four times onto gp) that carries current
    only while vin rises fast, so no loop sees it, and the soft start at 0.075 V/us. With the edge pull-up at
    sixteen times the edge current the ramp peak reached 7.5 mA at ss_cold; at four times the 1.2 V output peaks
-   at 1.219 V and the ramp at 3.53 mA (ff_cold).
+   at 1.219 V and the ramp at 3.53 mA (ff_cold); at twice the 1.2 V output went back to 1.31 V at ss_hot. Over
+   30 mismatch samples at ff_cold (make mismatch, commit 8c55ba5) the ramp still reaches 4.06 mA in one sample.
 
 ## Dropout return
 The soft start is now re-armed from the output as well as from the supply detector: while A1 reports vout well low
