@@ -3,7 +3,7 @@ Humshunt design review
 
 The plan was reviewed before design work by readers who had only the requirements and the plan. Each finding
 below came with a failing case worked by hand, and the plan was changed before the first circuit. The last
-column gives the result as the clean-clone CI run of commit 8c55ba5 printed it (``signoff run`` on every
+column gives the result as the clean-clone CI run of commit d29ef62 printed it (``signoff run`` on every
 configuration, five corners, schematic cells round the extracted core), unless it names another run.
 
 .. list-table::
@@ -141,7 +141,7 @@ Review of the first whole circuit
 ---------------------------------
 
 The first landing was read again as at a design review. Each result below is from the clean-clone CI run of
-commit 8c55ba5 (five corners, schematic cells round the extracted core) unless it names another run.
+commit d29ef62 (five corners, schematic cells round the extracted core) unless it names another run.
 
 .. list-table::
    :header-rows: 1
@@ -247,7 +247,7 @@ Review of the drawn core
 The drawn-core landing was read again as at a design review, and run in cases that no bench ran then: constant
 input currents below the range, a pair on a slow ramp, the output peaks of the sharing pair, a deeper mismatch run
 at ff_cold, and the dropout return. The common thread was the output, which overshot in every transient state that
-no row watched. Each result is from the clean-clone CI run of commit 8c55ba5 unless it names another run.
+no row watched. Each result is from the clean-clone CI run of commit d29ef62 unless it names another run.
 
 .. list-table::
    :header-rows: 1
@@ -303,7 +303,7 @@ no row watched. Each result is from the clean-clone CI run of commit 8c55ba5 unl
      - ``.ci/run`` installs with the system pip, which a Debian-managed Python refuses.
      - A virtual environment under build/, with python3-venv from apt where it is missing.
      - ``.ci/run``
-     - Built so; the clean-clone CI run of 8c55ba5 used it
+     - Built so; the clean-clone CI run of d29ef62 used it
    * - F20
      - minor
      - This page gave results that no current run printed.

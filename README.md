@@ -64,8 +64,8 @@ only, fingers merged) with the other four cells as schematics (transistors, esti
 marks this "extracted core". core_ratio is hs_core's extracted netlist alone. The model rows compare the
 model, whose parameters come from block runs at each corner, with the same extracted-core circuit. The figures are
 taken from `bash .ci/run` (which runs `signoff run` on `signoff/core.toml`, `signoff/crossing.toml` and
-`signoff/humshunt.toml`) with an empty HOME on a clean clone of commit 8c55ba5 on 2026-12-23. "Worst" is over the
-five corners of the specification (tt, ss and ff at -40 and 105 C, resistors and capacitors moving with the
+`signoff/humshunt.toml`) with an empty HOME on a clean clone of commit d29ef62 on 2026-12-23, 830 s on 8 cores
+(its cells and benches are those of 8c55ba5). "Worst" is over the five corners of the specification (tt, ss and ff at -40 and 105 C, resistors and capacitors moving with the
 transistors) and, where the row asks for it, over 8 fixed-seed mismatch samples.
 
 | Row | Limit | Worst | At | Source | Status |
@@ -183,7 +183,8 @@ cells, benches, our own rows and two planted circuit faults: `tests/faults/divid
 longer than R1, caught by function_typ) and `tests/faults/mirror_strip.patch` (the last drain strip of the M6/M7
 mirror on S, so M7 mirrors three times Iref and Rin falls to about a third; the schematic follows the drawing, so
 DRC and LVS pass, and the model's Rin row model_rin catches it at every corner). `signoff/core.toml` holds the
-drawn core and its planted layout fault.
+drawn core and its planted layout fault, and `signoff/crossing.toml` runs the ohmic bench at slow, cold transistors
+with low resistors, where the input floor comes closest to the line.
 
 ## Running it
 
@@ -194,7 +195,7 @@ drawn core and its planted layout fault.
 | `make plots` | Redraws the layout picture `doc/hs_core_layout.png` |
 | `make sim` | The regulator's benches at the typical corner, one table row a bench |
 | `make crossings` | The short benches at four crossings of process, temperature, supply and passives, written to `doc/crossings.md` |
-| `make mismatch` | Fixed-seed mismatch at tt (100 samples of sharing, 30 of function and ohmic), written to `doc/mismatch.md` |
+| `make mismatch` | Fixed-seed mismatch (100 samples of sharing at tt and 30 at ff_cold, 30 of function and ohmic at tt), written to `doc/mismatch.md` |
 | `make datasheet` | After `make signoff`: the table of `doc/datasheet.md`, its curves in `doc/datasheet/` with the model's long records (Vin against Iin finely swept, a chain of eight) run in Icarus, and the layout picture |
 | `signoff sim signoff/humshunt.toml BENCH --corner tt` | One bench at one corner, while designing |
 
