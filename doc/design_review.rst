@@ -231,7 +231,7 @@ commit d29ef62 (five corners, schematic cells round the extracted core) unless i
      - function_mismatch, ohmic_mismatch, ``make mismatch``
      - Recorded by ``make mismatch`` on commit 8c55ba5: over 100 samples at tt the worst share is 55.07 %
        (sample 44), over the specification's 55 %, and Vout sigma is 7.8 mV over 30 (aims 53 % and 6 mV); every
-       CI sample row met. Open, listed
+       CI sample row met. One-device width steps weigh A3's folded sources highest (doc/mismatch.md). Open, listed
    * - F13
      - minor
      - Rin 991 ohm at the ff, hot, resistors-high crossing with mismatch.

@@ -24,6 +24,28 @@ quick check, for example `make mismatch SHARING_SAMPLES=10 SHARING_COLD_SAMPLES=
 table then says how many samples it holds. A sample of sharing takes about a minute on one core, so the full run
 needs about 80 minutes on two cores. Each run's full output is kept in build/mismatch/BENCH.CORNER.txt.
 
+Where the split comes from. signoff samples every device at once, so the contributors were estimated instead
+by widening one device at a time by 1 % (about 1 % more current) and reading the shift of Vin, one instance at 3 mA
+with no load, tt, all cells as schematics (scratch runs on the cells of commit 8c55ba5). An instance's share moves by
+about 1 % for every 95 mV that its line moves against its neighbour's at 6 mA (Rin near 790 ohm).
+
+| Device widened by 1 % | Vin shift (mV) |
+|---|---|
+| A3's folded source on the S side (MsrcS) | -42.7 |
+| M7 (S side of the reference mirror) | -21.4 |
+| M6 (its diode) | +20.8 |
+| A3's tail source on the S side (MtailS) | +19.3 |
+| M5 (the sense device, so k) | +18.4 |
+| R3b (1 % longer) | +17.3 |
+| A3's bottom mirror on the S side (MbotS) | +17.0 |
+| A3's native input device on S (MinS) | +6.7 |
+| the equaliser's input and fold devices | under 0.2 |
+
+A3's folded sources carry the most weight, because their mismatch enters as a current against a 30 uS input
+stage. They, A3's tail sources and M5 (12 um2 of gate) are where a smaller spread would have to come from; the
+mirror and R3 are large already. No change was made from this, and the weights were not combined with the kit's
+mismatch coefficients.
+
 ## Results
 
 Run of 2026-12-23 on commit 8c55ba5 with uncommitted changes, on 5 cores. Every figure is from the schematic cells round the extracted core.
