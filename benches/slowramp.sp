@@ -20,8 +20,8 @@ xsrc vin iset app_source
 xa vin va vrsa lset0 app_member vknee=1.0
 xb vin vb vrsb lset2 app_member vknee=0.6
 
-* the same pair unloaded on its own input, where the outputs overshoot most; its pin currents are printed
-* apart as unloaded_peak_ma
+* the same pair unloaded on its own input, with no load to hold its outputs down; its pin currents are printed
+* apart as unloaded_peak_ma and judged by no row
 xsrcu vinu iset app_source
 xc vinu vc vrsa lset0 app_member vknee=1.0
 xd vinu vd vrsb lset0 app_member vknee=0.6

@@ -5,7 +5,7 @@
 XMbias ib ib vin vin sky130_fd_pr__pfet_g5v0d10v5 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ diode for the 5 uA reference
 XMtail tail ib vin vin sky130_fd_pr__pfet_g5v0d10v5 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ 10 uA tail; l=2 keeps the bias gates small, so A1 wakes within a 1 us input edge
 
-* soft start: a second reference device whose gate ramps at 0.2 V/us from power-up; the lower of the
+* soft start: a second reference device whose gate ramps at 0.075 V/us from power-up; the lower of the
 * two gates wins, so vout follows the ramp instead of overshooting while M1 charges 100 pF
 XMsoftsrc soft ib vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2.4 l=4 ad=0.7 as=0.7 pd=5.58 ps=5.58  $ 0.375 uA; at 0.2 V/us the 1.2 V output of a pair overshot where the ramp ends
 XCsoft soft vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50  $ 5 pF, 0.9 V in 12 us
@@ -33,7 +33,7 @@ XMarmpu4 arm4 vss vin vin sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.
 XMarm soft arm vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.6 as=0.6 pd=4.6 ps=4.6  $ empties Csoft
 
 * dropout: vin within a |Vtp| of vout, or under it
-XMdropsense fine vout vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ on while vin clears vout
+XMdropsense fine vout vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ on while vin is more than a |Vtp| over vout
 XMdroppd1 fine vin drop2 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ 80 um in four, under 1 uA
 XMdroppd2 drop2 vin drop3 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ series stack
 XMdroppd3 drop3 vin drop4 vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ series stack
@@ -41,7 +41,7 @@ XMdroppd4 drop4 vin vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.12 as=
 XRtrk vlow trk vss sky130_fd_pr__res_high_po w=0.35 l=90  $ 500 kohm, vlow onto the track gate
 XMtrkoff trk fine vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ holds the track off outside a dropout, as in an overload
 
-* soft start following vout down: while vlow reports vout well low, soft is tied to fb, so after a dropout the
+* soft start following vout down: while vlow reports vout well low in a dropout, soft is tied to fb, so the
 * output ramps back up from where it fell. This works where the detector above still conducts (ff hot) and
 * where vin falls too far for it (ss hot)
 XMsofttrack soft trk fbin vss sky130_fd_pr__nfet_05v0_nvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ native, so vlow near 1.3 V still turns it on in a dropout
