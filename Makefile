@@ -4,7 +4,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := function sharing output ohmic stability startup loadstep overhead bias psrr drift sense_block belowrange slowramp model
+BENCHES := function sharing output ohmic stability startup loadstep overhead bias psrr drift sense_block belowrange slowramp linestep group model
 
 .PHONY: test unit gds plots signoff sim crossings mismatch datasheet clean
 

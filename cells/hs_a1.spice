@@ -59,8 +59,8 @@ XMlowsense vlow na vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 
 XMlowth vlow ib vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1.25 uA threshold
 
 * second stage, drive bounded to 3 times the tail both ways
-XMdown gp nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ pulls gp down, mirror 3 of nb
-XMturn nc na vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ mirror 3 of na
+XMdown gp nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=2 nf=3 ad=3.48 as=3.48 pd=25.74 ps=25.74  $ pulls gp down, mirror 3 of nb in fingers of the diode's width
+XMturn nc na vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=2 nf=3 ad=3.48 as=3.48 pd=25.74 ps=25.74  $ mirror 3 of na in fingers of the diode's width
 XMturnp nc nc vin vin sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ turns the vref side round to vin
 XMup gp nc vin vin sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ pulls gp up, matched to the turn-round diode
 
@@ -74,7 +74,28 @@ XCedge vin edge sky130_fd_pr__cap_mim_m3_1 w=16 l=16  $ 0.5 pF, 2 uA at 4 V/us
 XMedgediode edge edge vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ takes the edge current
 XMedgemirror ez edge vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ times 4
 XMedgeturn ez ez vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ turn-round diode
-XMedgeup gp ez vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ times 4, 32 uA at 4 V/us
+XMedgeup gp ez vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ times 4, 32 uA at 4 V/us; times 6 held a group of three but let one of a sharing pair reach 4.15 mA
+
+* line feed-forward: in regulation gp must ride on vin, so Cm needs Cm dVin/dt, which A1 would give only from
+* an error on vout. The sense node sits in class AB between its diode (rising vin) and a follower (falling vin),
+* and each edge reaches gp at 9 times the current in the 1 pF. The finished soft start switches both paths
+* on together through two inverters, so they stay off at power-up and after a re-arm, and their rest
+* currents never pull gp one way alone
+XCff vin ff sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5  $ 1 pF, 9 pF at gp
+XMffsrc ffbias ib vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 0.6 uA rest current; it sets the 30 ns response to the first part of an edge
+XMffreptop ffbias ffbias ffrep vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ replica of the follower
+XMffrepbot ffrep ffrep vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ replica of the sense diode
+XMffdiode ff ff vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ sinks the rising edge current
+XMfollow fd ffbias ff vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ sources the falling edge current
+XMenlow enlow soft vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ inverter on soft; l=4 bounds its crossing current
+XMenhigh enlow soft vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ inverter on soft
+XMonlow ffon enlow vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ second inverter, so both paths open together
+XMonhigh ffon enlow vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ second inverter
+XMrisemirror ffu ff vss vss sky130_fd_pr__nfet_g5v0d10v5 w=9 l=1 nf=9 ad=2.61 as=2.61 pd=20.61 ps=20.61  $ times 9 out of nc, unit fingers so its rest current follows the diode
+XMrisegate nc ffon ffu vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ cascode once ffon is up
+XMfalldiode fd fd vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ carries the follower current
+XMfallmirror ffd fd vin vin sky130_fd_pr__pfet_g5v0d10v5 w=3 l=1 nf=3 ad=0.87 as=0.87 pd=6.87 ps=6.87  $ times 3 into nb, 9 at gp
+XMfallgate nb ffon ffd vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ open once ffon is up
 
 * Miller capacitor, the only one in the compensation
 XCm vout gp sky130_fd_pr__cap_mim_m3_1 w=70 l=70  $ 9.8 pF, splits the gp and vout poles
@@ -104,4 +125,12 @@ Cw_trk trk vss 3f
 Cw_drop2 drop2 vss 1f
 Cw_drop3 drop3 vss 1f
 Cw_drop4 drop4 vss 1f
+Cw_ff ff vss 3f
+Cw_ffbias ffbias vss 2f
+Cw_ffrep ffrep vss 2f
+Cw_fd fd vss 3f
+Cw_ffd ffd vss 3f
+Cw_ffu ffu vss 3f
+Cw_enlow enlow vss 2f
+Cw_ffon ffon vss 3f
 .ends hs_a1

@@ -310,3 +310,69 @@ no row watched. Each result is from the clean-clone CI run of commit d29ef62 unl
      - Every result names its run, refreshed with this landing.
      - this page
      - Done; the operating-point results of F10 and F11 say that they were not run again
+
+Review of the completed specification
+-------------------------------------
+
+With the model and the datasheet the specification stood, and the circuit was then run in states that no row
+ran: steps of the input inside the range, a group of three, a neighbour that opens or shorts, a member joining a
+live group and twice the range's current. F23 to F25 and F30 concern protection against a failed neighbour,
+which this landing does not build; they are carried in ``signoff/pending``. F26 to F30 came from a reading of the
+plan's revision before design work. Each result below is from the clean-clone CI run of commit RUNCOMMIT unless
+it names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 14 16
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Result
+   * - F21
+     - blocking
+     - A 2.5 to 4 to 2.5 mA input step with 1 us edges put Vout at 1.885 V (ss_hot) and 1.697 V (ss_cold): M1's
+       gate is tied to vout by Cm, so it lags vin, and A1 gives Cm's charge current only from an error on vout.
+     - A line feed-forward in A1: a 1 pF sense capacitor from vin into a class-AB node (a diode for rising and a
+       follower for falling vin), mirrored 9 times into gp both ways, switched on by the finished soft start.
+       A3's degeneration went to 35 kohm to win back the shunt loop's margin. Seven attempts are in the design
+       failure notes.
+     - linestep_peak, linestep_least, linestep_ldo_peak, linestep_ldo_least, linestep_vin_move (own)
+     - RESULT_F21
+   * - F22
+     - serious
+     - Three instances on 0 to 9 mA in 1 us: the unloaded 1.2 V output overshoots by 10.1 % (ss_hot).
+     - None kept. A stronger edge pull-up on gp (6 times the edge current) held the group, but let one instance of
+       a sharing pair take 4.15 mA at ff_cold; the boost and C_gs did not help (design failure notes). The line
+       feed-forward does not act here, because it is off until the soft start has finished.
+     - group_peak, group_settled, group_ramp, group_split (own)
+     - RESULT_F22
+   * - F26
+     - serious
+     - A bound on M1's current near its line's share clips every legal load step.
+     - No such bound is fitted in this landing; the bounded short belongs to the protection work (listed).
+     - loadstep, linestep_least
+     - RESULT_F26
+   * - F27
+     - serious
+     - Larger gates on A3's folded sources and tails slow A3's wake and raise the sharing ramp.
+     - RESULT_F27_FIX
+     - sharing_split, sharing_ramp, ``make mismatch``
+     - RESULT_F27
+   * - F28
+     - serious
+     - A gp that rides on vin at power-up stops M1 opening, and the pair empties C_src through its lines.
+     - The feed-forward is switched on by two inverters on the soft-start node, so at power-up and after a
+       re-arm gp keeps its ground-referenced capacitance through Cm and only the class-B edge pull-up acts.
+     - startup_vin, sharing_ramp at ff_cold
+     - RESULT_F28
+   * - F29
+     - serious
+     - Holding M1 off with hysteresis at light input makes a relaxation oscillator.
+     - Not used. A second, NMOS input pair for A1 that takes the tail current the PMOS pair cannot draw on the
+       floor was tried five ways (design failure notes); the best met the 0.5 mA rows but lifted the slow-ramp
+       outputs at tt and ss_hot, so it is not in the cell.
+     - belowrange_ripple_light, belowrange_peak, slowramp_output_1v8, slowramp_output_1v2
+     - RESULT_F29

@@ -231,6 +231,28 @@ def plot_startup(run, out, note):
     save(fig, out / "startup.png", note)
 
 
+def plot_linestep(run, out, note):
+    time, vin0, vout0, vin2, vout2 = read_columns(
+        run / "spec" / "linestep" / "tt" / "linestep_curves.dat",
+        ["time", "v(vinshunt0)", "v(voutshunt0)", "v(vinshunt2)", "v(voutshunt2)"])
+    fig = figure("Line step at tt: 2.5 to 4 to 2.5 mA in 1 us, whole circuit")
+    upper = fig.add_subplot(211)
+    lower = fig.add_subplot(212, sharex=upper)
+    time = time * 1e6
+    upper.plot(time, vin0, color="C0", lw=1, label="Vin, no load")
+    upper.plot(time, vin2, color="C0", lw=1, ls="--", label="Vin, 2 mA")
+    lower.plot(time, vout0 * 1e3 - 1800, color="C1", lw=1, label="Vout - 1.8 V, no load")
+    lower.plot(time, vout2 * 1e3 - 1800, color="C1", lw=1, ls="--", label="Vout - 1.8 V, 2 mA")
+    upper.set_xlim(50, 140)
+    upper.set_ylabel("V")
+    lower.set_ylabel("mV")
+    lower.set_xlabel("Time (us)")
+    for axis in (upper, lower):
+        axis.grid(alpha=0.3)
+        axis.legend(fontsize=7)
+    save(fig, out / "linestep.png", note)
+
+
 def plot_loops(run, out, note):
     from loopgain import phase_margin, probe_loop
 
@@ -306,6 +328,7 @@ def main():
         plot_input(run, out, note)
         plot_output(run, out, note)
         plot_startup(run, out, note)
+        plot_linestep(run, out, note)
         plot_loops(run, out, note)
         plot_sharing(run, out, note)
     except (DatasheetError, FitError, simulate.SimulationError) as error:
@@ -328,7 +351,7 @@ def main():
     lines += table([row for row in rows if not row["locked"]], values)
     lines += ["", "### Curves", ""]
     for name, caption in (("vin_iin", "Input characteristic"), ("vout_load", "Output against load"),
-                          ("startup", "Start-up"), ("loop_gain", "Loop gain"), ("sharing", "Sharing")):
+                          ("startup", "Start-up"), ("linestep", "Line step"), ("loop_gain", "Loop gain"), ("sharing", "Sharing")):
         lines += [f"![{caption}](datasheet/{name}.png)", ""]
     document.write_text("\n".join(lines))
     return 0

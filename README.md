@@ -35,6 +35,15 @@ Vin overshoot and the pair dump the input capacitor. A second, undegenerated pai
 12 uA into gs once the error passes about 40 mV, and stays off near balance, so the shunt loop keeps its
 small-signal gain.
 
+Inside the range a step of the input current moves vin along the line at up to about 0.7 V/us, and in LDO mode the
+supply itself can step. M1's current stays put only if its gate rides on vin, but Cm ties gp to vout, so Cm must be
+charged at Cm·dVin/dt, which A1 would give only from an error on the output. A line feed-forward in A1 gives that
+current instead: a 1 pF capacitor from vin into a sense node held in class AB (a diode takes the rising edge, a
+follower the falling one), mirrored nine times into gp in both directions. It is switched on by the finished soft
+start, so at power-up and after a re-arm gp keeps its ground-referenced capacitance and M1 can open while vin
+climbs. A3's folded sources, tails and every mirror on its two bias lines carry about 0.15 V across a res_high_po
+resistor in their sources, which roughly halves their current mismatch without more gate area on those lines.
+
 Below the range the input follows a floor instead of the line. Two PMOS devices in series with R3 saturate once
 Vin falls under the larger of Vgs6 + Vsg and vout + n·Ut·ln(ratio), and Iref then falls away steeply, so an
 instance carries no more than the line's current at the floor and Vout stays regulated from about 1 mA of input.
@@ -56,6 +65,34 @@ the return the output ramps back up from where it fell. A low-output report hold
 | ldo_en | input, static | vss, open or vin | Low or open: shunt-LDO mode (weak pull-down inside). Tied to vin: plain LDO with a 0.3 mA bleed in M4 |
 | vss | ground | 0 V | Substrate, bias, amplifiers and divider |
 | pgnd | ground | 0 V | Source of M4 only |
+
+## What guards each state
+
+Besides the two loops, A1, A3 and hs_sense carry auxiliary circuits that act only in one state of the input,
+and each must stay idle in regulation. The table gives each one, the state it acts in, the row that shows it
+working and where it must stay idle.
+
+| Circuit | Cell | Acts in | Shown by | Idle in |
+|---|---|---|---|---|
+| Supply detector and hold of M1's gate | hs_a1 | Vin under about Vsg + Vgs, at power-up and in a dropout | startup_peak, startup_vin | regulation, from the floor up (function, output) |
+| Soft start, 0.075 V/us | hs_a1 | power-up, after a re-arm | startup_peak, startup_overshoot_1v2 | regulation, once its node is above vref |
+| Soft-start re-arm | hs_a1 | Vin under the detector threshold | startup_dropout_peak | regulation |
+| Soft-start track to fb | hs_a1 | a dropout (vin within a \|Vtp\| of vout) with vout reported low | startup_dropout_peak | an overload (stability_lift_current) and regulation |
+| Vout-low report | hs_a1 | vout more than about 140 mV under 2·Vref | slowramp_peak, startup_dropout_peak | load and line steps (loadstep, linestep_least) |
+| Edge pull-up on gp | hs_a1 | vin rising faster than about 1 V/us, mostly at power-up | sharing_peak_1v2, sharing_ramp | a steady input, where its diode carries nothing |
+| Line feed-forward | hs_a1 | regulation, vin moving either way | linestep_peak, linestep_least | power-up and after a re-arm, switched off by the soft start |
+| Lift, with its veto pair | hs_a3 | M4 off and the current above the line (overload, start-up) | stability_lift_current, startup_vin | M4 over about 12 uA (loadstep at 2.5 mA) and below the line |
+| gs floor clamp | hs_a3 | M4 near off | stability_lift_m4 | regulation |
+| Pull, M4 at 10 mA or in triode | hs_a3 | a late or missing reference | startup_late_reference, stability_pull_current | regulation (function, output) |
+| Start-up boost | hs_a3 | the current far below the line on a fast edge | sharing_ramp, startup_vin | within about 40 mV of balance, and on the floor |
+| gs hold on a low output | hs_a3 | the vout-low report | belowrange_peak, startup_dropout_peak | regulation |
+| M4 bleed | hs_a3 | LDO mode | stability_ldo (LDO mode, no load) | shunt-LDO mode |
+| Mode pull-down and detector | hs_a3 | ldo_en open or low | startup (ldo_en open) | LDO mode |
+| Input floor | hs_sense | below the range | belowrange_ripple, ohmic_cold_low | 2.5 to 4 mA (ohmic) |
+| Dropout clamp of d1 | hs_sense | M1 in dropout | startup_dropout_peak | regulation (equaliser_tracking) |
+
+No circuit was removed with this revision. The line feed-forward covers regulation only, so the edge pull-up
+still carries the power-up edges, and none of the others overlaps it.
 
 ## Results
 

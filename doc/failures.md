@@ -350,3 +350,126 @@ below-range bench at 0.5 mA (schematic cells round the extracted core unless sai
 The variants moved the figures between corners in a way that no sizing trend explains, which reads as a loop
 with little margin at the floor rather than one wrong size. The rows on the 0.5 mA case and the slow ramp's
 outputs stay open.
+
+## Line steps inside the range
+A 2.5 to 4 to 2.5 mA input step with 1 us edges moves vin by about 1.2 V with the time constant Rin·C_src, near
+0.7 V/us at its steepest, and the LDO-mode bench steps the supply 2.5 to 4.5 to 2.5 V at 2 V/us. For M1's current
+to stay put, gp has to ride on vin, and Cm then needs Cm·dVin/dt of charge current, which A1 gives only from an
+error on vout. At ss_cold the output reached 1.875 V on the rising edge and 1.698 V on the falling one, and in LDO
+mode 2.057 V and 1.029 V, where the dip also fires the vout-low report and the dropout track restarts the soft
+start. A diagnosis with an ideal 10 pF·dVin/dt current into gp (not a design) held the current-fed steps to
+1.805 to 1.779 V and the LDO-mode steps to 1.828 to 1.741 V at ss_cold. With that current delayed by a first-order
+lag of 20, 60 and 120 ns the LDO-mode peak at tt read 1.837, 1.871 and 1.897 V, so the corner of the supply ramp
+needs the feed-forward within about 30 ns. Attempts, each on the line-step bench (schematic cells round the
+extracted core, tt and ss_cold):
+1. A 3.5 pF capacitor from vin into A1's vref-side diode na: 1.828 to 1.760 V current-fed at ss_cold, but in LDO
+   mode the falling edge draws more than na's 5 uA, A1 saturates and the soft start is restarted (1.953 to
+   1.084 V). It also puts a pole near 6.5 MHz into A1's own path.
+2. Cm into na instead of gp (indirect compensation, 3.4 pF times the mirror's 3): the LDO loop kept 7.5 deg at
+   ff_hot, because na's 1/gm with the capacitor puts a pole near 4.7 MHz under the crossover.
+3. Class-B paths, the edge diode mirrored 16 times more and a falling-edge capacitor into a PMOS diode: the
+   capacitor sat in parallel with its own diode and carried nothing, and the rising path woke late (1.863 to
+   1.700 V at ss_cold, LDO mode 2.009 to 1.024 V).
+4. A class-AB sense node, its diode for rising and a follower for falling edges, 20 times at gp: the mirrors of
+   w = 16 and w = 7 against w = 1 diodes sit in other model bins, and the rest currents left A1 offset by 90 mV.
+5. The same in unit fingers: 1.826 to 1.774 V current-fed and 1.902 to 1.731 V in LDO mode at ss_cold.
+6. 1 pF at 10 times with 0.6 uA of rest current: 1.815 to 1.781 V current-fed, 1.882 to 1.736 V in LDO mode at
+   ss_cold, but the rest currents entered gp and nb through different mirrors and put Vout 7 to 9 mV high, and
+   the shunt loop fell to 44.6 deg with no load at ff_hot. Twice the rest current gave 1.871 V in LDO mode at tt.
+7. Cm at 5 and 7 pF with the feed-forward scaled: the LDO-mode peak fell to 1.857 and 1.863 V at tt, but the
+   LDO loop dropped to 50.8 and 60.2 deg at ff_hot and the shunt loop to 31.4 deg (5 pF).
+8. Kept: the class-AB sense node on a 1 pF capacitor of its own, 0.6 uA of rest current, the rising path
+   drawn 9 times out of nc (so XMup carries it to gp) and the falling path 3 times into nb (so XMdown carries
+   it 9 times), both switched on together by two inverters on the soft-start node. The rest currents then
+   meet A1's output through one mirror of each kind. With the mirrors at l = 1 the current-fed steps stay
+   within 1.803 to 1.762 V at ss_cold and 1.808 to 1.784 V at tt, and the LDO-mode steps reach 1.887 and
+   1.707 V at ss_cold. At l = 4 the rest currents matched better (Vout 4 mV high at ff_cold instead of 7), but
+   the sense was slower (1.921 V in LDO mode at tt), and l = 2 gave 1.897 V there, so the mirrors stay at l = 1.
+   Switched straight from the soft-start node, the two paths opened at different levels of it, and for about
+   10 us of every start-up the rising path alone pulled gp up, which held the output 3 % low and moved
+   startup_settle to 28.5 us at ss_hot (13.7 us with the inverters).
+The LDO-mode peak stays open, listed. The feed-forward cost the shunt loop 3 deg with no load at ff_hot (44.6
+deg); A3's degeneration resistor then went from 25 to 35 kohm, which lowers the loop's gain on the plateau
+where it crosses with no load and gives 61.2 deg there (stability bench, ff_hot). The lower Gm did not move the
+sharing ramp at ff_cold (3.54 mA on the nominal pair). A 9 kohm zero resistor, the other way, gave 43.4 deg.
+
+## Output overshoot in a group of three
+Three instances (1.8, 1.5 and 1.2 V) on one node, 0 to 9 mA in 1 us, lift vin at 9 V/us. The hold of M1's gate
+releases near 1 V at ss_hot, and until M4 turns on at about 1 us every output follows vin to about 1.0 V, the
+unloaded 1.2 V output on to 1.325 V (10.2 % over). The line feed-forward does not act here, because it is off
+until the soft start has finished. Attempts, each on the group at ss_hot (a scratch deck of its no-load group, or
+the group bench where it says so; schematic cells round the extracted core):
+1. A3's start-up boost 8 times instead of 6: 1.325 V, no change.
+2. C_gs at 2.0 instead of 2.4 pF, so gs climbs faster: 1.316 V.
+3. The edge pull-up on gp 5, 5.5 and 6 times the edge current instead of 4: the group bench read 4.5, 1.7 and
+   0.6 % at ss_hot. At 6 times, one instance of a sharing pair took 4.15 mA in the 1 us ramp at ff_cold (sample 8
+   of the signoff run), over the specification's 4 mA; the same sample reads 3.73 mA at 4 times and 3.89 mA at
+   5 times with 30 kohm of degeneration. With A3 as it was, the group's own ramp peak also reached 4.02 to 4.10 mA
+   at ss_cold at 5 to 6 times.
+The edge pull-up stays at 4 times, because sharing_ramp is the specification's, and the group's peak stays open,
+listed.
+
+## An input stage for the input floor
+On the floor the input sits at 1.9 to 2.0 V, while A1's PMOS pair needs vref + Vsg + the tail's Vds under vin, about
+2.2 V at tt with a 0.9 V reference (the pair's unit needs a Vsg of 0.93 V at ff_hot and 1.26 V at ss_cold at 5 uA).
+A level shift of vref that draws no current has no room either. An NMOS follower needs vref over its Vgs (0.40 to
+0.77 V at 1 uA in w=100 l=0.5), which a 0.6 V reference does not give, and a PMOS follower needs the same headroom
+as the pair. So A1 now has a second pair, NMOS on vref and fb, which gets the part of the tail current that the PMOS
+pair cannot draw. A replica of the tail (a quarter of it, into half a pair device on vref) feeds the NMOS tail node,
+which sinks 0.9 of the replica's current, so the NMOS pair carries only the shortfall and is off while the PMOS tail
+runs in full. Its drains are folded into na and nb through PMOS mirrors, and the soft start acts on it through a
+series device on the vref side. Today's cell gave 341 mV and a peak of 1.714 V at ff_cold, 26.9 mV and 1.528 V at
+tt and 20.2 mV and 1.459 V at ff_hot on the below-range bench's 0.5 mA case, and 1.893 and 1.268 V at ff_cold and
+1.883 and 1.413 V at ff_hot (scratch deck) for the 1.8 and 1.2 V outputs on the 1 ms pair ramp. Attempts, each at one corner with no
+mismatch (schematic cells round the extracted core):
+1. Fold mirrors times 4, about the PMOS pair's gm: 318 mV and 1.805 V at ff_cold, 1073 mV and 1.865 V at ff_hot,
+   5.4 mV and 1.817 V at tt (scratch deck). At ff_hot the loops ring on the floor with a period near 1 us. At ff_cold
+   the input dips into the supply detector's threshold, the soft start is re-armed and the output collapses.
+2. Times 2: 3.7 mV and 1.813 V at ff_cold, 3.9 mV and 1.812 V at tt, 11.7 mV and 1.825 V at ff_hot, 7.4 mV and
+   1.819 V at ss_hot, 0 mV and 1.800 V at ss_cold. On the ramp 1.826 and 1.241 V at ff_cold, 1.892 and 1.343 V at
+   ff_hot, but also 1.913 and 1.284 V at tt and 1.879 and 1.323 V at ss_hot, where today's cell gives 1.805 and
+   1.286 V and 1.825 and 1.207 V (scratch decks). This was the best of the five.
+3. Times 1: 1.885 and 1.243 V on the ramp at ff_hot (scratch deck), but at tt the 0.5 mA output settles at 1.476 V.
+   The first stage then gives na less than the vout-low threshold, and the report holds M4 at its floor.
+4. Times 4 with 50 kohm between two NMOS tails, about the gm of attempt 2 with 4.5 uA into each diode load: 4.3 mV at
+   ff_cold and 12.4 mV at ff_hot (scratch deck), but on the ramp 1.983 and 1.507 V at ff_hot, and one instance of the
+   pair took 4.18 mA.
+5. Attempt 2 with the vout-low threshold doubled to 2.5 uA, so the report fires on a smaller error: the 0.5 mA output
+   settles at 1.35 V at tt and 1.09 V at ff_hot (scratch deck).
+With attempt 2 the function and output rows hold at ss_cold and ff_hot, the stability rows at ff_hot (65.6 deg LDO,
+47.6 deg shunt) and ss_cold (73.6 and 66.4 deg), start-up at ss_hot and the ohmic row at ss_cold (827 to 844 ohm).
+On the ramp at ff_hot the 1.8 V instance leaves dropout near 440 us, where its neighbour's line holds the input. On
+its floor M4's gate then pulses every 2 us or so, the output dips until the vout-low report releases M4, and it
+overshoots on the way back. This reads as the floor following vout, where a lower vout lowers the floor, Iref rises
+and A3 opens M4 further, and A1's gain on the floor makes it worse. The ramp's outputs rise with that gain (attempts
+3, 2 and 4 in that order at ff_hot), and at tt and ss_hot today's cell, with little gain on the floor, holds the 1.8 V
+output. The 0.5 mA case needs the gain and the ramp does not, so the rows slowramp_output_1v8 and
+slowramp_output_1v2 stay open, and attempt 2 trades the ramp at tt and ss_hot for the 0.5 mA case.
+None of the five is in the cell. Attempt 2 met the 0.5 mA rows at every corner, but it put 1.913 V on the 1.8 V
+output of the slow ramp at tt and 1.879 and 1.323 V at ss_hot, where the present stage holds the ramp, so the
+below-range rows and the slow-ramp rows stay open, listed. Its NMOS pair also sat with its gates 2 to 3.8 V under its
+sources in the range.
+
+
+## Matching in A3 by source degeneration
+The split between two instances comes mostly from A3's folded sources. Ranked by their weight in the mismatch
+record times the kit's threshold mismatch for their area (the combined models carry no beta term: 12 mV·um for
+the thick-oxide PMOS, 8.2 mV·um for the NMOS, 6 mV·um for the native), the folded sources give about 47 mV of Vin
+sigma each, M5 about 44 mV, the tails 16 mV each, A3's native pair 12 mV each, M6 and M7 11 to 12 mV and the
+bottom mirror 9 mV (gm/Id from an operating point at tt, 3 mA, no load). Larger gates slow pbs and nsink on a
+1 us edge (the sharing ramp section above), so every source on pbs and every sink on nsink now has about 0.15 V
+across a res_high_po resistor, which brings the folded sources from 1.10 to 0.45 % of current sigma and the tails
+from 0.84 to 0.49 %. Once the two bias diodes are degenerated, every mirror on their lines must be, or it loses
+most of its current. Attempts, the ramp from a scratch deck of the unloaded pair at ff_cold (3.53 mA on the cells
+before) and the ripple from the 0.5 mA case at tt (26.98 mV before), schematic cells round the extracted core with A1 as it was before its line feed-forward:
+1. Degeneration at the old bias: 3.70 mA on the ramp (signoff run), because pbs now settles with a 64 ns time
+   constant instead of 25 ns; 52.7 deg of shunt margin at ff_hot; ripple 25.3 mV.
+2. The nsink bias doubled to 4 uA: 3.60 mA, ripple 26.1 mV.
+3. The same with a 10 uA pbs diode: 3.46 mA, and over 8 samples at ff_cold 53.13 % and 3.67 mA, but the ripple
+   rose to 28.3 mV. Drops of 0.1 V, on the NMOS side only and with smaller tail resistors left it at 28.4 mV.
+   The ripple follows A3's static current (8 uA more from vin adds 1.6 to 2.5 mV), while the degeneration itself
+   lowers it.
+4. Kept: a 7.5 uA pbs diode and the nsink bias at 2 uA. 3.56 mA on the nominal ramp, 26.8 mV of ripple, and over
+   8 samples 53.13 % and 3.77 mA at ff_cold (16 samples: 3.80 mA) and 52.72 % and 3.67 mA at tt. The tails and the
+   pull reference source sit at the edge of saturation at the ff_hot floor (2.5 mA in, 2 mA of load).
+M5, in hs_core, now sets about half of what remains of the spread.
