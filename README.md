@@ -101,55 +101,78 @@ only, fingers merged) with the other four cells as schematics (transistors, esti
 marks this "extracted core". core_ratio is hs_core's extracted netlist alone. The model rows compare the
 model, whose parameters come from block runs at each corner, with the same extracted-core circuit. The figures are
 taken from `bash .ci/run` (which runs `signoff run` on `signoff/core.toml`, `signoff/crossing.toml` and
-`signoff/humshunt.toml`) with an empty HOME on a clean clone of commit d29ef62 on 2026-12-23, 830 s on 8 cores
-(its cells and benches are those of 8c55ba5). "Worst" is over the five corners of the specification (tt, ss and ff at -40 and 105 C, resistors and capacitors moving with the
-transistors) and, where the row asks for it, over 8 fixed-seed mismatch samples.
+`signoff/humshunt.toml`) with an empty HOME on a clean clone of commit 1a4b502 on 2026-12-23, 39 minutes on 8 cores,
+of which 2006 s were the spec rows of humshunt.toml. That run ended in SIGNOFF FAIL for one reason only: the row
+linestep_vin_move had no reason for a deck that does not use vdd, which commit 7e3cf94 adds without touching a
+cell or bench. The range is over the five corners of the specification (tt, ss and ff at -40 and 105 C, resistors and
+capacitors moving with the transistors) and, where the row asks for it, over 8 fixed-seed mismatch samples.
+"Worst" is the value nearest its limit, with the corner or sample where it fell.
 
-| Row | Limit | Worst | At | Source | Status |
+| Row | Limit | Least to greatest | Worst | Source | Status |
 |---|---|---|---|---|---|
-| function_typ, function: Vout in shunt-LDO (3 mA, 1 mA load) and LDO mode | 1.746 to 1.854 V | 1.7997 to 1.8023 V | ss_cold, ff_hot | extracted core | met |
-| function_mismatch (own): the same, 8 samples at tt | 1.746 to 1.854 V | 1.7892 to 1.8203 V | tt, samples 7 and 2 | extracted core | met |
-| output: Vout over 2.5 to 4 mA and 0 to 2 mA | 1.746 to 1.854 V | 1.7995 to 1.8015 V | ss_cold, ff_hot | extracted core | met |
-| ohmic: dVin/dIin from 2.5 to 4 mA | 600 to 1000 ohm | 652.9 to 926.5 ohm | ff_cold, ss_hot | extracted core | met |
-| ohmic_cold_low (own, signoff/crossing.toml): the same at ss, -40 C, resistors low | 600 to 1000 ohm | 616.2 ohm | ss_cold_low | extracted core | met |
-| ohmic_mismatch (own): the same, 8 samples at tt | 600 to 1000 ohm | 760.8 to 818.3 ohm | tt, samples 1 and 4 | extracted core | met |
-| sharing_split: larger share at 6 mA | 55 % | 54.09 % | ff_cold, sample 1 | extracted core | met |
-| sharing_ramp: peak of either instance in the 1 us ramp to 6 mA | 4.0 mA | 3.97 mA | ss_cold, sample 5 | extracted core | met |
-| sharing_vout_1v8, sharing_vout_1v2 (own): both outputs of the pair | within 3 % | 1.7996 to 1.8012, 1.1997 to 1.2013 V | ss_cold, ff_hot | extracted core | met |
-| sharing_peak_1v8, sharing_peak_1v2 (own): output peaks in the 1 us ramp | within 3 % | 1.8012 V, 1.2191 V | ff_hot, ss_cold | extracted core | met |
-| stability_ldo: LDO loop, fb probe | 45 deg | 67.9 deg | ff_hot | extracted core | met |
-| stability_shunt: shunt loop, lift and pull | 45 deg | 47.7 deg | ff_hot | extracted core | met |
-| stability_inner (own): d1 probe | 45 deg | 78.1 deg | ff_hot | extracted core | met |
-| startup_settle: within 2 % of 2·Vref | 50 us | 17.3 us | ss_cold | extracted core | met |
-| startup_vin: peak Vin | 4.5 V | 3.55 V | ss_hot | extracted core | met |
-| startup_final, startup_final_1v2, startup_late_reference (own) | 2·Vref ± 3 % | 1.7997 to 1.8033 V, 1.1998 to 1.2013 V | ss_cold, ff_hot | extracted core | met |
-| startup_peak (own): 1.8 V outputs | 1.854 V | 1.831 V | ff_hot | extracted core | met |
-| startup_overshoot_1v2 (own): unloaded 1.2 V output | 3 % | 1.45 % | ss_cold | extracted core | met |
-| startup_dropout_peak (own): Vout after a 5 us input dropout | 1.854 V | 1.801 V | ff_hot | extracted core | met |
-| belowrange_ripple (own): Vin ripple at 1.0, 1.5 and 2.0 mA | 20 mV | 0.016 mV | ss_hot | extracted core | met |
-| belowrange_ripple_light (own): the same at 0.5 mA | 20 mV | 341 mV (26.9 at tt, 20.2 at ff_hot; held at ss_cold and ss_hot) | ff_cold | extracted core | missed, pending |
-| belowrange_peak (own): Vout peak at 0.5 to 2.0 mA | 1.746 to 1.854 V | never over 1.802 V, but at 0.5 mA it settles at 1.34 V (ss_hot) to 1.71 V (ff_cold) | ss_hot | extracted core | missed, pending |
-| slowramp_peak (own): pair on a 1 ms ramp to 6 mA | 4.0 mA | 3.01 mA | ff_hot | extracted core | met |
-| slowramp_split (own): split after the 1 ms ramp | 55 % | 50.2 % | ff_hot | extracted core | met |
-| slowramp_output_1v8, slowramp_output_1v2 (own): output peaks on the 1 ms ramp, loaded and unloaded pairs | within 3 % | 1.893 V (ff_cold), 1.413 V (ff_hot) | ff_cold, ff_hot | extracted core | missed, pending |
-| loadstep: 0.2 to 2 mA undershoot | 150 mV | 33.8 mV | ss_cold | extracted core | met |
-| overhead: input current past M4 and the load, 4 mA in | 300 uA | 244.2 uA | tt | extracted core | met |
-| bias_startup: reference current after 1 us and 100 us ramps | 1 to 20 uA | 2.91 to 8.99 uA | ss_cold, ff_hot | schematic (hs_bias alone) | met |
-| bias_startup_time (own) | 20 us | 9.4 us | ff_hot | schematic (hs_bias alone) | met |
-| equaliser_tracking (own): abs(d5 - d1) | 5 mV | 1.30 mV | ss_hot | schematic (hs_sense with M1, M5, R3, M6 and M7 copied round it) | met |
-| core_ratio (own, signoff/core.toml): M1:M5 with equal drains at 2.5 and 4 mA | 199.6 to 200.4 | 200.0 | every corner | extracted hs_core | met |
-| model_vin: model Vin against the whole circuit's, 2.5 to 4 mA at 0 and 2 mA of load, Icarus and Verilator | 50 mV | 6.90 mV (1.13 to 4.18 mV at the other corners) | ff_hot | model from block runs, against the extracted core | met |
-| model_rin (own): the model's Rin | 600 to 1000 ohm | 655.4 to 896.7 ohm | ff_cold, ss_hot | model from block runs | met |
-| model_reference_vout (own): Vout of the whole-circuit steps that model_vin compares with | 1.746 to 1.854 V | 1.7995 to 1.8015 V | ss_cold, ff_hot | extracted core | met |
-| psrr (stretch): LDO mode at 10 kHz | 40 dB | 39.77 dB | ss_cold | extracted core | missed, gates nothing |
-| drift (stretch): Vout from -40 to 105 C, 11 temperatures | 100 ppm/C | 5.8 ppm/C | ff_hot | extracted core | met |
+| function_typ | 1.746 to 1.854 V | 1.802 to 1.803 | 1.803 at tt | extracted core | met |
+| function | 1.746 to 1.854 V | 1.795 to 1.811 | 1.811 at ff_hot | extracted core | met |
+| sharing_split | at most 55 % | 50.00 to 53.67 | 53.67 at ff_cold sample 5 | extracted core | met |
+| sharing_ramp | at most 4.0 mA | 2.936 to 3.761 | 3.761 at ff_cold sample 5 | extracted core | met |
+| output | 1.746 to 1.854 V | 1.795 to 1.808 | 1.808 at ff_hot | extracted core | met |
+| ohmic | 600 to 1000 ohm | 651.2 to 932.5 | 651.2 at ff_cold | extracted core | met |
+| stability_ldo | at least 45 deg | 67.50 to 83.39 | 67.50 at ff_hot | extracted core | met |
+| stability_shunt | at least 45 deg | 63.49 to 106.5 | 63.49 at ff_hot | extracted core | met |
+| startup_settle | at most 50 us | 1.135 to 17.25 | 17.25 at ss_cold | extracted core | met |
+| startup_vin | at most 4.5 V | 2.845 to 3.575 | 3.575 at ss_hot | extracted core | met |
+| bias_startup | 1.0 to 20 uA | 2.906 to 8.993 | 2.906 at ss_cold | schematic (hs_bias alone) | met |
+| loadstep | at most 150 mV | 3.694 to 34.18 | 34.18 at ss_cold | extracted core | met |
+| overhead | at most 300 uA | 261.0 to 261.0 | 261.0 at tt | extracted core | met |
+| model_vin | at most 50 mV | 1.63 to 8.667 | 8.667 at ff_hot | model from block runs, against the extracted core | met |
+| psrr | at least 40 dB | 51.36 to 58.71 | 51.36 at ff_hot | extracted core | met |
+| drift | at most 100 ppm/C | 2.798 to 14.67 | 14.67 at ss_cold | extracted core | met |
+| sharing_vout_1v8 (own) | 1.746 to 1.854 V | 1.795 to 1.807 | 1.807 at ff_hot | extracted core | met |
+| sharing_vout_1v2 (own) | 1.164 to 1.236 V | 1.195 to 1.207 | 1.207 at ff_hot | extracted core | met |
+| sharing_peak_1v8 (own) | 1.746 to 1.854 V | 1.801 to 1.807 | 1.807 at ff_hot | extracted core | met |
+| sharing_peak_1v2 (own) | 1.164 to 1.236 V | 1.201 to 1.218 | 1.218 at ss_cold | extracted core | met |
+| stability_inner (own) | at least 45 deg | 77.51 to 99.01 | 77.51 at ff_hot | extracted core | met |
+| stability_lift_m4 (own) | at most 20 uA | 5.541 to 13.42 | 13.42 at ff_hot | extracted core | met |
+| stability_lift_current (own) | at least 3 uA | 18.71 to 45.35 | 18.71 at ss_cold | extracted core | met |
+| stability_pull_m4 (own) | at least 2.5 mA | 2.643 to 2.8 | 2.643 at ff_hot | extracted core | met |
+| stability_pull_current (own) | at least 3 uA | 11.43 to 17.34 | 11.43 at ff_hot | extracted core | met |
+| startup_final (own) | 1.746 to 1.854 V | 1.795 to 1.813 | 1.813 at ff_hot | extracted core | met |
+| startup_final_1v2 (own) | 1.164 to 1.236 V | 1.195 to 1.207 | 1.207 at ff_hot | extracted core | met |
+| startup_peak (own) | at most 1.854 V | 1.8 to 1.842 | 1.842 at ff_hot | extracted core | met |
+| startup_overshoot_1v2 (own) | at most 3 % | 2.125e-05 to 1.713 | 1.713 at ss_cold | extracted core | met |
+| startup_dropout_peak (own) | at most 1.854 V | 1.801 to 1.807 | 1.807 at ff_hot | extracted core | met |
+| bias_startup_time (own) | at most 20 us | 0.4326 to 9.409 | 9.409 at ff_hot | schematic (hs_bias alone) | met |
+| startup_late_reference (own) | 1.746 to 1.854 V | 1.795 to 1.807 | 1.807 at ff_hot | extracted core | met |
+| model_rin (own) | 600 to 1000 ohm | 655.1 to 896.9 | 655.1 at ff_cold | model from block runs | met |
+| model_reference_vout (own) | 1.746 to 1.854 V | 1.795 to 1.808 | 1.808 at ff_hot | extracted core | met |
+| equaliser_tracking (own) | at most 5 mV | 0.06993 to 1.297 | 1.297 at ss_hot | schematic (hs_sense, core devices copied round it) | met |
+| belowrange_ripple (own) | at most 20 mV | 0 to 0.015 | 0.015 at ss_hot | extracted core | met |
+| belowrange_ripple_light (own) | at most 20 mV | 0.009 to 367.9 | 367.9 at ff_cold | extracted core | missed, pending |
+| slowramp_peak (own) | at most 4.0 mA | 2.985 to 3.012 | 3.012 at ff_hot | extracted core | met |
+| slowramp_split (own) | at most 55 % | 50.03 to 50.22 | 50.22 at ff_hot | extracted core | met |
+| slowramp_output_1v8 (own) | 1.746 to 1.854 V | 1.796 to 1.908 | 1.908 at ff_cold | extracted core | missed, pending |
+| slowramp_output_1v2 (own) | 1.164 to 1.236 V | 1.206 to 1.378 | 1.378 at ff_hot | extracted core | missed, pending |
+| belowrange_peak (own) | 1.746 to 1.854 V | 1.394 to 1.807 | 1.394 at ss_hot | extracted core | missed, pending |
+| function_mismatch (own) | 1.746 to 1.854 V | 1.776 to 1.831 | 1.831 at tt sample 4 | extracted core | met |
+| ohmic_mismatch (own) | 600 to 1000 ohm | 761.3 to 818.8 | 761.3 at tt sample 5 | extracted core | met |
+| linestep_peak (own) | 1.746 to 1.854 V | 1.803 to 1.816 | 1.816 at ff_hot | extracted core | met |
+| linestep_least (own) | 1.65 to 1.854 V | 1.757 to 1.8 | 1.8 at ff_hot | extracted core | met |
+| linestep_ldo_peak (own) | 1.746 to 1.854 V | 1.869 to 1.899 | 1.899 at ss_hot | extracted core | missed, pending |
+| linestep_ldo_least (own) | 1.65 to 1.854 V | 1.695 to 1.758 | 1.695 at ss_cold | extracted core | met |
+| linestep_vin_move (own) | 0.9 to 1.5 V | not judged in that run (its row lacked a reason; fixed in 7e3cf94) | | extracted core | re-run in CI |
+| group_peak (own) | at most 3 % | 0.03184 to 12.87 | 12.87 at ss_hot | extracted core | missed, pending |
+| group_settled (own) | -3 to 3 % | -0.3965 to 0.5943 | 0.5943 at ff_hot | extracted core | met |
+| group_ramp (own) | at most 4.0 mA | 3.18 to 3.708 | 3.708 at ff_hot | extracted core | met |
+| group_split (own) | at most 40 % | 33.34 to 33.51 | 33.51 at ff_hot | extracted core | met |
+| core_ratio (own) | 199.6 to 200.4 | 200.0 to 200.0 | 200.0 at tt | extracted hs_core | met |
+| ohmic_cold_low (own) | 600 to 1000 ohm | 609.9 to 636.6 | 609.9 at ss_cold_low | extracted core | met |
 
-`make mismatch` on commit 8c55ba5 (100 samples of sharing at tt, 30 at ff_cold, 30 of function and ohmic at tt,
-extracted core) goes deeper than CI and finds two misses of the specification's limits: a share of 55.07 % in one of
-the 100 samples at tt (sigma 0.88 %) and a ramp peak of 4.06 mA in one of the 30 at ff_cold (sigma 0.15 mA). The Vout
-sigma is 7.8 mV and Rin spans 757.5 to 818.3 ohm. These and the design review's aims (53 %, 3.6 mA, 6 mV) stand in
-`signoff/pending`. `make crossings` on the same commit is recorded in `doc/crossings.md`: every row but the 0.5 mA
-case holds at the four crossings, and Rin spans 616.2 to 964.6 ohm.
+The stretch row psrr is now met (51.4 dB worst, ff_hot) and drift too (14.7 ppm/C worst, ss_cold); they gate
+nothing. CI took 39 minutes against the plan's 20. A whole-circuit run takes about twice as long as in the previous
+landing's CI (for example 181 s for sharing at tt on a loaded machine), which was not traced to one change, and the
+line-step and group benches are new.
+
+`make mismatch` and `make crossings` were not run again on these cells. Their records in `doc/mismatch.md` and
+`doc/crossings.md` are from commit 8c55ba5, before the feed-forward and A3's degeneration.
 
 The open items, with their reasons, are in `signoff/pending`, which CI prints. The crossings of the
 specification's ranges and the deeper mismatch runs are make targets outside CI, recorded in `doc/crossings.md`
