@@ -318,7 +318,7 @@ With the model and the datasheet the specification stood, and the circuit was th
 ran: steps of the input inside the range, a group of three, a neighbour that opens or shorts, a member joining a
 live group and twice the range's current. F23 to F25 and F30 concern protection against a failed neighbour,
 which this landing does not build; they are carried in ``signoff/pending``. F26 to F30 came from a reading of the
-plan's revision before design work. Each result below is from the clean-clone CI run of commit RUNCOMMIT unless
+plan's revision before design work. Each result below is from the clean-clone CI run of commit 1a4b502 (7e3cf94 for linestep_vin_move) unless
 it names another run.
 
 .. list-table::
@@ -340,7 +340,7 @@ it names another run.
        A3's degeneration went to 35 kohm to win back the shunt loop's margin. Seven attempts are in the design
        failure notes.
      - linestep_peak, linestep_least, linestep_ldo_peak, linestep_ldo_least, linestep_vin_move (own)
-     - RESULT_F21
+     - Current-fed steps met: Vout 1.803 to 1.816 V at the peak and 1.757 V least (ss_cold). LDO-mode least met (1.695 V, ss_cold); LDO-mode peak 1.869 to 1.899 V, open, listed
    * - F22
      - serious
      - Three instances on 0 to 9 mA in 1 us: the unloaded 1.2 V output overshoots by 10.1 % (ss_hot).
@@ -348,26 +348,26 @@ it names another run.
        a sharing pair take 4.15 mA at ff_cold; the boost and C_gs did not help (design failure notes). The line
        feed-forward does not act here, because it is off until the soft start has finished.
      - group_peak, group_settled, group_ramp, group_split (own)
-     - RESULT_F22
+     - Split 33.51 %, ramp 3.708 mA and settled outputs met; the 1.2 V output peaks 12.87 % over at ss_hot, open, listed
    * - F26
      - serious
      - A bound on M1's current near its line's share clips every legal load step.
      - No such bound is fitted in this landing; the bounded short belongs to the protection work (listed).
      - loadstep, linestep_least
-     - RESULT_F26
+     - Not built (protection work). loadstep 34.18 mV worst (ss_cold) and linestep_least met with the feed-forward fitted
    * - F27
      - serious
      - Larger gates on A3's folded sources and tails slow A3's wake and raise the sharing ramp.
-     - RESULT_F27_FIX
+     - Every source on pbs and every sink on nsink carries about 0.15 V across a res_high_po resistor; pbs diode at 7.5 uA so pbs still settles on a 1 us edge
      - sharing_split, sharing_ramp, ``make mismatch``
-     - RESULT_F27
+     - Met in CI: 53.67 % and 3.761 mA worst of 8 samples (ff_cold). ``make mismatch`` was not run again on these cells; listed
    * - F28
      - serious
      - A gp that rides on vin at power-up stops M1 opening, and the pair empties C_src through its lines.
      - The feed-forward is switched on by two inverters on the soft-start node, so at power-up and after a
        re-arm gp keeps its ground-referenced capacitance through Cm and only the class-B edge pull-up acts.
      - startup_vin, sharing_ramp at ff_cold
-     - RESULT_F28
+     - Met: startup_vin 3.575 V worst (ss_hot), sharing_ramp 3.761 mA worst (ff_cold sample 5), startup_settle 17.25 us
    * - F29
      - serious
      - Holding M1 off with hysteresis at light input makes a relaxation oscillator.
@@ -375,4 +375,4 @@ it names another run.
        floor was tried five ways (design failure notes); the best met the 0.5 mA rows but lifted the slow-ramp
        outputs at tt and ss_hot, so it is not in the cell.
      - belowrange_ripple_light, belowrange_peak, slowramp_output_1v8, slowramp_output_1v2
-     - RESULT_F29
+     - Not met: 0.5 mA ripple 367.9 mV (ff_cold), slow-ramp outputs 1.908 V (ff_cold) and 1.378 V (ff_hot); open, listed

@@ -104,7 +104,8 @@ taken from `bash .ci/run` (which runs `signoff run` on `signoff/core.toml`, `sig
 `signoff/humshunt.toml`) with an empty HOME on a clean clone of commit 1a4b502 on 2026-12-23, 39 minutes on 8 cores,
 of which 2006 s were the spec rows of humshunt.toml. That run ended in SIGNOFF FAIL for one reason only: the row
 linestep_vin_move had no reason for a deck that does not use vdd, which commit 7e3cf94 adds without touching a
-cell or bench. The range is over the five corners of the specification (tt, ss and ff at -40 and 105 C, resistors and
+cell or bench. The clean-clone CI run of 7e3cf94 (36 minutes, empty HOME) then gave SIGNOFF PASS for core.toml and
+crossing.toml and SIGNOFF OPEN for humshunt.toml with only the pending rows open, and every figure above equal. The range is over the five corners of the specification (tt, ss and ff at -40 and 105 C, resistors and
 capacitors moving with the transistors) and, where the row asks for it, over 8 fixed-seed mismatch samples.
 "Worst" is the value nearest its limit, with the corner or sample where it fell.
 
@@ -158,7 +159,7 @@ capacitors moving with the transistors) and, where the row asks for it, over 8 f
 | linestep_least (own) | 1.65 to 1.854 V | 1.757 to 1.8 | 1.8 at ff_hot | extracted core | met |
 | linestep_ldo_peak (own) | 1.746 to 1.854 V | 1.869 to 1.899 | 1.899 at ss_hot | extracted core | missed, pending |
 | linestep_ldo_least (own) | 1.65 to 1.854 V | 1.695 to 1.758 | 1.695 at ss_cold | extracted core | met |
-| linestep_vin_move (own) | 0.9 to 1.5 V | not judged in that run (its row lacked a reason; fixed in 7e3cf94) | | extracted core | re-run in CI |
+| linestep_vin_move (own) | 0.9 to 1.5 V | 0.9812 to 1.355 (clean-clone CI run of 7e3cf94) | 0.9812 at ff_cold | extracted core | met |
 | group_peak (own) | at most 3 % | 0.03184 to 12.87 | 12.87 at ss_hot | extracted core | missed, pending |
 | group_settled (own) | -3 to 3 % | -0.3965 to 0.5943 | 0.5943 at ff_hot | extracted core | met |
 | group_ramp (own) | at most 4.0 mA | 3.18 to 3.708 | 3.708 at ff_hot | extracted core | met |
