@@ -1,8 +1,13 @@
 # Humshunt: unit tests, sign-off and the typical-corner benches
 
+# The Python packages live in a virtual environment under build/, made on first use; its bin/ comes first on PATH,
+# so the command benches that signoff starts find the same python3.
+VENV := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
+JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES := function sharing output ohmic stability startup loadstep overhead bias psrr drift sense_block belowrange slowramp linestep group model
 
@@ -10,12 +15,17 @@ BENCHES := function sharing output ohmic stability startup loadstep overhead bia
 
 test: unit gds signoff
 
-unit:
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
+	touch $@
+
+unit: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
 
 # the drawn core, and its extracted netlist with the fingers merged for the whole-circuit benches;
 # PYTHON_EXE must have the klayout module
-gds:
+gds: $(VENV)/installed
 	$(PYTHON_EXE) layout/core.py
 	$(SIGNOFF) extract signoff/core.toml hs_core
 	$(PYTHON) layout/merge_fingers.py build/extracted/hs_core.spice build/extracted/hs_core_merged.spice
@@ -35,13 +45,18 @@ signoff:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-# the regulator's benches at the typical corner, one row a bench
+# the regulator's benches at the typical corner without mismatch samples, in one parallel run, one row a bench;
+# the whole log stays in build/sim.txt
 sim: gds
-	@echo "| Bench | Figures at tt (schematic) |"
+	@$(SIGNOFF) sim signoff/humshunt.toml $(BENCHES) --corner tt --samples 0 -j $(JOBS) --out build/sim > build/sim.txt 2>&1 \
+	  || { tail -n 20 build/sim.txt; exit 1; }
+	@echo "| Bench | Figures at tt (schematic cells round the extracted core) |"
 	@echo "|---|---|"
 	@for bench in $(BENCHES); do \
-	  $(SIGNOFF) sim signoff/humshunt.toml $$bench --corner tt | head -n 1 | sed -e "s/^$$bench tt[^:]*: /| $$bench | /" -e 's/$$/ |/'; \
+	  figures=$$(sed -n "s/^$$bench tt: //p" build/sim.txt); \
+	  echo "| $$bench | $${figures:-no figures, see build/sim.txt} |"; \
 	done
+	@grep '^row ' build/sim.txt
 
 # short benches at the crossings of process, temperature, supply and passives, outside CI
 CROSSING_CONFIG := signoff/crossings/humshunt_crossings.toml
@@ -49,22 +64,23 @@ CROSSINGS := fs_hot_low sf_cold_high ss_cold_low ff_hot_high
 CROSSING_BENCHES := function ohmic startup loadstep belowrange
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),build/crossings/$(bench).$(corner).txt))
 
-# fixed-seed mismatch, outside CI: sharing at tt and at ff_cold (where its ramp peaks), function and ohmic at tt
+# fixed-seed mismatch, outside CI: sharing at tt and at ff_cold (where its ramp peaks), function at tt and at ff_hot
+# (where its nominal is highest), ohmic at tt
 SHARING_SAMPLES_FULL := 100
 SHARING_COLD_SAMPLES_FULL := 30
 MISMATCH_SAMPLES_FULL := 30
 SHARING_SAMPLES ?= $(SHARING_SAMPLES_FULL)
 SHARING_COLD_SAMPLES ?= $(SHARING_COLD_SAMPLES_FULL)
 MISMATCH_SAMPLES ?= $(MISMATCH_SAMPLES_FULL)
-MISMATCH_RUNS := sharing.tt.$(SHARING_SAMPLES) sharing.ff_cold.$(SHARING_COLD_SAMPLES) function.tt.$(MISMATCH_SAMPLES) ohmic.tt.$(MISMATCH_SAMPLES)
-MISMATCH_JOBS ?= 2
+MISMATCH_RUNS := sharing.tt.$(SHARING_SAMPLES) sharing.ff_cold.$(SHARING_COLD_SAMPLES) function.tt.$(MISMATCH_SAMPLES) function.ff_hot.$(MISMATCH_SAMPLES) ohmic.tt.$(MISMATCH_SAMPLES)
+MISMATCH_JOBS ?= $(JOBS)
 
 # The tables keep doc/*.md up to its "## Results" heading and rewrite the rest. A bench that crashes or misses a
 # row is recorded like any other, so the targets finish and the table shows the failure.
 crossings: gds
 	@rm -rf build/crossings
 	@mkdir -p build/crossings
-	@$(MAKE) --no-print-directory -j 2 $(CROSSING_RUNS)
+	@$(MAKE) --no-print-directory -j $(JOBS) $(CROSSING_RUNS)
 	@{ sed -n '1,/^## Results/p' doc/crossings.md; \
 	  echo; \
 	  echo "Run of $$(date -u +%Y-%m-%d) on commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells benches signoff || echo ' with uncommitted changes'). Every figure is from the schematic cells round the extracted core."; \

@@ -49,20 +49,20 @@ XMsofttrack soft trk fbin vss sky130_fd_pr__nfet_05v0_nvt w=4 l=1 ad=1.16 as=1.1
 * first stage, PMOS pair into diode loads
 XMinref na vref tail tail sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ wide for gm near weak inversion
 XMinfb nb fbin tail tail sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ matched to the vref side
-XMloada na na vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ diode load, pole well above 20 MHz
-XMloadb nb nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ diode load, pole well above 20 MHz
+XMloada na na vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ diode load; l=4 halves its share of the offset, w=8 keeps na low enough for the pair with no reference
+XMloadb nb nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ matched to the vref side
 
 * vout low: vlow rises to vin once the vref side carries under a quarter of its share, about 140 mV of error
 * on vout, and A3 then holds M4 at its floor. Without it an instance whose floor followed a collapsed vout could sit with
 * M1 and M4 both on and take the pair's current (1 ms ramp, ff hot)
-XMlowsense vlow na vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ copy of the vref side, 5 uA at balance
+XMlowsense vlow na vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ copy of the vref side, 5 uA at balance
 XMlowth vlow ib vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1.25 uA threshold
 
 * second stage, drive bounded to 3 times the tail both ways
-XMdown gp nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=2 nf=3 ad=3.48 as=3.48 pd=25.74 ps=25.74  $ pulls gp down, mirror 3 of nb in fingers of the diode's width
-XMturn nc na vss vss sky130_fd_pr__nfet_g5v0d10v5 w=12 l=2 nf=3 ad=3.48 as=3.48 pd=25.74 ps=25.74  $ mirror 3 of na in fingers of the diode's width
-XMturnp nc nc vin vin sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ turns the vref side round to vin
-XMup gp nc vin vin sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ pulls gp up, matched to the turn-round diode
+XMdown gp nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=4 nf=3 ad=6.96 as=6.96 pd=49.74 ps=49.74  $ pulls gp down, mirror 3 of nb in fingers of the diode's width
+XMturn nc na vss vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=4 nf=3 ad=6.96 as=6.96 pd=49.74 ps=49.74  $ mirror 3 of na in fingers of the diode's width
+XMturnp nc nc vin vin sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ turns the vref side round to vin; l=4 for matching, as the NMOS mirrors
+XMup gp nc vin vin sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ pulls gp up, matched to the turn-round diode
 
 * divider R1 = R2, vout = 2 vref
 XR1 vout fb vss sky130_fd_pr__res_high_po w=1.41 l=381  $ 88 kohm, 10 uA at 1.8 V
@@ -77,25 +77,29 @@ XMedgeturn ez ez vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd
 XMedgeup gp ez vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ times 4, 32 uA at 4 V/us; times 6 held a group of three but let one of a sharing pair reach 4.15 mA
 
 * line feed-forward: in regulation gp must ride on vin, so Cm needs Cm dVin/dt, which A1 would give only from
-* an error on vout. The sense node sits in class AB between its diode (rising vin) and a follower (falling vin),
-* and each edge reaches gp at 9 times the current in the 1 pF. The finished soft start switches both paths
-* on together through two inverters, so they stay off at power-up and after a re-arm, and their rest
-* currents never pull gp one way alone
-XCff vin ff sky130_fd_pr__cap_mim_m3_1 w=22.5 l=22.5  $ 1 pF, 9 pF at gp
-XMffsrc ffbias ib vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 0.6 uA rest current; it sets the 30 ns response to the first part of an edge
-XMffreptop ffbias ffbias ffrep vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ replica of the follower
-XMffrepbot ffrep ffrep vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ replica of the sense diode
-XMffdiode ff ff vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ sinks the rising edge current
-XMfollow fd ffbias ff vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ sources the falling edge current
+* an error on vout. The sense node ff sits in class AB on 9 pF from vin, between its diode (rising vin) and a
+* follower (falling vin). The follower's drain pulls gp down itself, and the diode's copy draws the same
+* current out of nc, so XMup pushes it back into gp: the two rest currents cancel at gp with one mirror
+* between them, and an edge reaches gp at the current in the capacitor. The finished soft start steers both
+* paths from vin onto nc and gp together, so they stay off at power-up and after a re-arm. The sense node
+* keeps its rest current while they are off, because 9 pF left at a diode alone would start the follower far
+* above its rest and pull gp down when the paths open
+XCff vin ff sky130_fd_pr__cap_mim_m3_1 w=67.1 l=67.1  $ 9 pF, about Cm
+XMffsrc ffbias ib vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ replica current, a ninth of the sense node's rest current
+XMffreptop ffbias ffbias ffrep vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ replica of one finger of the follower
+XMffrepbot ffrep ffrep vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ replica of one finger of the sense diode
+XMffdiode ff ff vss vss sky130_fd_pr__nfet_g5v0d10v5 w=72 l=1 nf=9 ad=20.9 as=20.9 pd=149.2 ps=149.2  $ sinks the rising edge current; nine replica fingers, near 8 uA at rest, so the 9 pF node answers within an edge
+XMfollow ffd ffbias ff vss sky130_fd_pr__nfet_g5v0d10v5 w=72 l=1 nf=9 ad=20.9 as=20.9 pd=149.2 ps=149.2  $ sources the falling edge current
+XMrisemirror ffm ff vss vss sky130_fd_pr__nfet_g5v0d10v5 w=72 l=1 nf=9 ad=20.9 as=20.9 pd=149.2 ps=149.2  $ times 1 out of nc; wide, so it matches the diode
+XMrisecasc ffu ffbias ffm vss sky130_fd_pr__nfet_g5v0d10v5 w=72 l=1 nf=9 ad=20.9 as=20.9 pd=149.2 ps=149.2  $ copy of the follower, so the copy sees the diode's drain voltage
 XMenlow enlow soft vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ inverter on soft; l=4 bounds its crossing current
 XMenhigh enlow soft vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ inverter on soft
-XMonlow ffon enlow vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ second inverter, so both paths open together
+XMonlow ffon enlow vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ second inverter, whose sharper edge changes both paths over together
 XMonhigh ffon enlow vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ second inverter
-XMrisemirror ffu ff vss vss sky130_fd_pr__nfet_g5v0d10v5 w=9 l=1 nf=9 ad=2.61 as=2.61 pd=20.61 ps=20.61  $ times 9 out of nc, unit fingers so its rest current follows the diode
-XMrisegate nc ffon ffu vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ cascode once ffon is up
-XMfalldiode fd fd vin vin sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ carries the follower current
-XMfallmirror ffd fd vin vin sky130_fd_pr__pfet_g5v0d10v5 w=3 l=1 nf=3 ad=0.87 as=0.87 pd=6.87 ps=6.87  $ times 3 into nb, 9 at gp
-XMfallgate nb ffon ffd vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ open once ffon is up
+XMrisegate nc ffon ffu vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ open once ffon is up; on vin, so its source follows the cascode
+XMfallgate gp ffon ffd vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ open with the rising path
+XMrisedump ffu ffon vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ takes the copy's current to vin while the paths are off
+XMfalldump ffd ffon vin vin sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ takes the follower's current to vin while the paths are off
 
 * Miller capacitor, the only one in the compensation
 XCm vout gp sky130_fd_pr__cap_mim_m3_1 w=70 l=70  $ 9.8 pF, splits the gp and vout poles
@@ -128,9 +132,9 @@ Cw_drop4 drop4 vss 1f
 Cw_ff ff vss 3f
 Cw_ffbias ffbias vss 2f
 Cw_ffrep ffrep vss 2f
-Cw_fd fd vss 3f
 Cw_ffd ffd vss 3f
 Cw_ffu ffu vss 3f
-Cw_enlow enlow vss 2f
+Cw_ffm ffm vss 2f
 Cw_ffon ffon vss 3f
+Cw_enlow enlow vss 2f
 .ends hs_a1
