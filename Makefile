@@ -45,18 +45,20 @@ signoff:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-# the regulator's benches at the typical corner without mismatch samples, in one parallel run, one row a bench;
-# the whole log stays in build/sim.txt
+# the regulator's benches at the typical corner without mismatch samples, in one parallel run, one row a bench,
+# then every row's verdict; the whole log stays in build/sim.txt. signoff sim exits 1 when a row misses, and so
+# does this target, after the table
 sim: gds
-	@$(SIGNOFF) sim signoff/humshunt.toml $(BENCHES) --corner tt --samples 0 -j $(JOBS) --out build/sim > build/sim.txt 2>&1 \
-	  || { tail -n 20 build/sim.txt; exit 1; }
-	@echo "| Bench | Figures at tt (schematic cells round the extracted core) |"
-	@echo "|---|---|"
-	@for bench in $(BENCHES); do \
+	@status=0; $(SIGNOFF) sim signoff/humshunt.toml $(BENCHES) --corner tt --samples 0 -j $(JOBS) --out build/sim \
+	  > build/sim.txt 2>&1 || status=$$?; \
+	echo "| Bench | Figures at tt (schematic cells round the extracted core) |"; \
+	echo "|---|---|"; \
+	for bench in $(BENCHES); do \
 	  figures=$$(sed -n "s/^$$bench tt: //p" build/sim.txt); \
 	  echo "| $$bench | $${figures:-no figures, see build/sim.txt} |"; \
-	done
-	@grep '^row ' build/sim.txt
+	done; \
+	grep '^row ' build/sim.txt; \
+	exit $$status
 
 # short benches at the crossings of process, temperature, supply and passives, outside CI
 CROSSING_CONFIG := signoff/crossings/humshunt_crossings.toml

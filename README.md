@@ -38,10 +38,13 @@ small-signal gain.
 Inside the range a step of the input current moves vin along the line at up to about 0.7 V/us, and in LDO mode the
 supply itself can step. M1's current stays put only if its gate rides on vin, but Cm ties gp to vout, so Cm must be
 charged at Cm·dVin/dt, which A1 would give only from an error on the output. A line feed-forward in A1 gives that
-current instead: a 1 pF capacitor from vin into a sense node held in class AB (a diode takes the rising edge, a
-follower the falling one), mirrored nine times into gp in both directions. It is switched on by the finished soft
-start, so at power-up and after a re-arm gp keeps its ground-referenced capacitance and M1 can open while vin
-climbs. A3's folded sources, tails and every mirror on its two bias lines carry about 0.15 V across a res_high_po
+current instead: a 9 pF capacitor from vin into a sense node held in class AB (a diode takes the rising edge, a
+follower the falling one). The follower's drain pulls M1's gate down itself, and a copy of the diode draws the same
+current out of the second stage's turn-round diode, so XMup pushes it into the gate. At rest the two currents
+cancel at the gate through that one mirror, which keeps Vout's spread under mismatch small. The finished soft start
+steers both paths from vin onto the gate and nc, so at power-up and after a re-arm gp keeps its ground-referenced
+capacitance and M1 can open while vin climbs.
+A3's folded sources, tails and every mirror on its two bias lines carry about 0.15 V across a res_high_po
 resistor in their sources, which roughly halves their current mismatch without more gate area on those lines.
 
 Below the range the input follows a floor instead of the line. Two PMOS devices in series with R3 saturate once
@@ -249,32 +252,30 @@ with low resistors, where the input floor comes closest to the line.
 
 ## Running it
 
+On a fresh machine with the tools below, these are the two commands:
+
+    make sim     # the regulator's benches at tt without mismatch samples, one table row a bench, a few minutes on 8 cores
+    make test    # unit tests, the drawn core, then signoff run on every configuration: what CI runs
+
+Each makes its own Python set-up: the Makefile builds a virtual environment under `build/venv` from
+`requirements.txt` on first use (Debian's Python needs the package `python3-venv` for it) and puts its `bin/`
+first on `PATH`, for make and for the command benches that signoff starts. `.ci/run` installs with apt whatever of
+make, patch, git, Icarus, Verilator and python3-venv is missing, then calls `make test`.
+
 | Command | What it does |
 |---|---|
-| `make test` | Unit tests (pytest), `make gds`, then `signoff run` on every configuration in `signoff/`, then prints the open items. This is what CI runs, through `.ci/run`. |
+| `make sim` | One parallel `signoff sim` of every bench at tt with `--samples 0` (`JOBS` cores, all by default), printed as a table with its rows; the log stays in `build/sim.txt` |
+| `make test` | Unit tests (pytest), `make gds`, then `signoff run` on every configuration in `signoff/`, then prints the open items |
 | `make gds` | Draws hs_core into `build/gds/hs_core.gds`, extracts it and merges its fingers into `build/extracted/hs_core_merged.spice` |
 | `make plots` | Redraws the layout picture `doc/hs_core_layout.png` |
-| `make sim` | The regulator's benches at the typical corner, one table row a bench |
 | `make crossings` | The short benches at four crossings of process, temperature, supply and passives, written to `doc/crossings.md` |
-| `make mismatch` | Fixed-seed mismatch (100 samples of sharing at tt and 30 at ff_cold, 30 of function and ohmic at tt), written to `doc/mismatch.md` |
+| `make mismatch` | Fixed-seed mismatch (100 samples of sharing at tt and 30 at ff_cold, 30 of function at tt and at ff_hot, 30 of ohmic at tt), written to `doc/mismatch.md` |
 | `make datasheet` | After `make signoff`: the table of `doc/datasheet.md`, its curves in `doc/datasheet/` with the model's long records (Vin against Iin finely swept, a chain of eight) run in Icarus, and the layout picture |
-| `signoff sim signoff/humshunt.toml BENCH --corner tt` | One bench at one corner, while designing |
+| `signoff sim signoff/humshunt.toml BENCH --corner tt --samples 0` | One bench at one corner, while designing |
 
 The tools are ngspice, Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`), the sky130A kit under
 `$PDK_ROOT`, Icarus Verilog (`iverilog -g2012`, version 13 here) and Verilator (5.046 here) for the model, Python 3
 with numpy, pytest and matplotlib (the datasheet's curves), and `signoff`.
-
-To set up a machine as CI does, make a virtual environment under `build/` (Debian's Python needs the package
-`python3-venv` for it, and refuses a plain `pip install` into the system), install `requirements.txt` there and put
-its `bin/` first on `PATH`:
-
-    python3 -m venv build/venv
-    build/venv/bin/python -m pip install -r requirements.txt
-    export PATH="$PWD/build/venv/bin:$PATH"
-    make test
-
-`.ci/run` does exactly this, after installing with apt whatever of make, patch, git, Icarus, Verilator and
-python3-venv is missing.
 
 ## Layout of the repository
 

@@ -473,3 +473,72 @@ before) and the ripple from the 0.5 mA case at tt (26.98 mV before), schematic c
    8 samples 53.13 % and 3.77 mA at ff_cold (16 samples: 3.80 mA) and 52.72 % and 3.67 mA at tt. The tails and the
    pull reference source sit at the edge of saturation at the ff_hot floor (2.5 mA in, 2 mA of load).
 M5, in hs_core, now sets about half of what remains of the spread.
+
+## Vout's spread from the line feed-forward
+Over 30 fixed-seed samples of the function bench Vout's sigma was 15.0 mV at tt, both modes pooled, 7.8 mV before
+the feed-forward. One-device steps of the threshold (doc/mismatch.md) put 11.7 mV of it in the feed-forward: its
+two rest currents of 5.4 uA met at gp through an NMOS mirror of nine unit fingers and a PMOS diode of 1 um2 with its
+mirror, all in weak inversion. A1's own loads and mirrors gave most of the rest. Attempts, each with 30 samples of
+the function bench and the line-step bench at tt (1.882 V peak and 1.723 V least in LDO mode before), schematic cells
+round the extracted core:
+1. 3 pF with mirrors of three and one, unit fingers of w = 2: 8.9 mV, but the LDO-mode peak rose to 1.910 V. The
+   sense node relaxes through its diode and follower after an edge, and with three times the capacitance at the
+   same rest current it keeps feeding gp three times longer.
+2. The old paths in fingers of w = 4: 12.6 mV and a 1.874 V peak. In weak inversion the wider device gains gm/Id,
+   so its current mismatch fell by a quarter, not a half.
+3. A1's diode loads and second-stage mirrors at l = 4: 13.7 mV with the old feed-forward, 64.3 deg of LDO margin at
+   ff_hot. Kept, with the loads at w = 8 (below).
+4. A PMOS sense node on 3 pF to ground, the diode's copy into na and the follower's drain into nb, so the rest
+   currents enter both sides of the first stage and only the copy has to match: 7.3 mV, then 5.7 mV with a wider
+   input pair (58.7 deg of LDO margin, so the pair stayed at w = 40). Without a cascode the copy ran 8.6 % above the
+   follower at l = 1 and put Vout 6 mV low. The rest currents lift na and nb, so with no reference A1's pair had no
+   headroom and the pull case lost its state (stability_pull_current 1.4 uA at ff_hot, 3 uA needed). With the copy
+   three times into gp instead, its drain had no room under gp. At ss_cold with a 2.5 V supply the replica's two
+   Vsg left 0.17 uA of rest current instead of about 1 uA, and the LDO-mode peak read 1.940 V (1.887 V before).
+5. An NMOS sense node on 9 pF from vin, the follower's drain on gp and the diode's copy out of nc, both switched by
+   PMOS devices from the enable's first inverter: in shunt-LDO mode nc sits 1.5 V under vin, and a PMOS switch
+   whose body is on vin had no drive there. Vout read 1.814 V.
+6. The same with NMOS switches on the second inverter: 5.4 mV at tt and 5.5 mV at ff_hot, 1.864 and 1.751 V in LDO
+   mode at tt, 1.875 and 1.733 V at ss_cold. But the sharing pair at ff_cold took 5.5 mA on its ramp and its outputs
+   reached 2.26 and 1.68 V. With the follower's drain open while the paths were off, the 9 pF node sat at the diode
+   alone, and once the paths opened the follower started far above its rest and pulled gp down.
+7. Dump switches from vin that keep both paths at their rest while they are off: 3.86 mA and 1.90 V on the pair's
+   ramp. The dumps on the first inverter and the steering on the second both conducted for about 1 us while soft
+   crossed the threshold, and the dumped current ran from the follower's drain into gp.
+8. Two more inverters, so the change-over came on a sharp edge: the pair was back at 3.58 mA, but the stability
+   bench's operating point no longer converged (gmin and source stepping failed) and the LDO loop read as positive
+   feedback at tt with 2 mA of load.
+9. Kept: the dumps as PMOS devices on the second inverter's output and the steering as NMOS devices on the same
+   node, so both change over on one edge. The pair's ramp at ff_cold reads 3.57 mA and its outputs 1.814 and
+   1.215 V (nominal), every stability case converges, and the LDO loop keeps 63.2 deg and the shunt loop 60.8 deg
+   at ff_hot.
+The feed-forward now weighs 2.1 mV of a predicted 5.6 mV. It cost 1.5 uA of overhead (262.5 uA at tt). The LDO-mode
+line-step peak fell from 1.899 to 1.881 V worst (ss_hot) and its least rose from 1.695 to 1.733 V (ss_cold), because
+the follower now acts on gp directly. The peak stays open, listed.
+
+## A hold released by A1's readiness
+In a group of three on 0 to 9 mA in 1 us M1's hold releases near 1 V of vin at ss_hot, before the loops are awake,
+and the unloaded 1.2 V output peaks 12.87 % over. The hold was made a latch: set once A1's tail, seen through
+copies of its diode loads, runs at a fraction of its value against a mirror of hs_bias's own current, reset only by
+the supply re-arm, which also restarts the soft start. Readiness is then A1's alone, so it works in LDO mode. Attempts
+on the cells before the feed-forward change above, each with `signoff sim` at one corner without mismatch unless
+given (schematic cells round the extracted core):
+1. Set at half the tail, the hold emptying Csoft: group_peak 0.59 % at ss_hot, but group_ramp 5.28 mA at tt,
+   6.87 mA at ss_cold and 7.64 mA at ff_cold, where it is met today. hs_bias only starts once vin reaches 2.4 to
+   2.7 V on the 9 mA edge, so M1 was held until then, A3 drove M4 into triode with the outputs at 0 and then pulled
+   M1 on, and the group emptied C_src through M1 and M4 together.
+2. As 1, with the soft start held at 0.75·vref while M1 is held: 0.14 % and 3.48 mA at ss_hot, 3.63 mA at ff_cold,
+   but 4.63 mA at ss_cold, where after the release M1's gate rode up with vin through its Cgs and the edge pull-up,
+   and A1's 30 uA could not open M1 until the edge ended.
+3. As 2, set at a quarter of the tail, the edge pull-up off until the soft start has finished, and 100 fF on the
+   latch's two nodes (without them it released before the tail ran at ff_hot and ff_cold): group_peak 0.07 to
+   0.60 % and group_ramp 3.51 to 3.97 mA at the five corners, every start-up row met (settle 6.97 us worst, 17.25 us
+   before), overhead 262.9 uA, 67.3 and 63.5 deg at ff_hot. But over 30 samples at ff_cold the sharing ramp read
+   4.452 mA (3.931 mA before, 4 mA the specification's limit), because the release still comes 0.05 to 0.1 us
+   later and the loaded 1.2 V member takes its load on top of its share. At ss_cold the 0.5 mA input now
+   oscillated with a period near 50 us (602.8 mV of ripple, output 0.81 V): starting the soft start at 0.75·vref
+   draws vin under the re-arm threshold, the latch resets, and the floor relaxes.
+None of the three is in the cell, because the sharing ramp is the specification's. group_peak stays open, listed.
+A member joining a live group, run once on a scratch deck at tt (a pair at 6 mA with no loads, the 1.2 V member's
+bond closing over 1 us at 40 us onto the 1.8 V member's node at 5.40 V): on attempt 3's cells the joining output
+peaks at 1.202 V; on the committed cells it peaks at 2.595 V, and the survivor at 1.806 V.
