@@ -49,20 +49,20 @@ XMsofttrack soft trk fbin vss sky130_fd_pr__nfet_05v0_nvt w=4 l=1 ad=1.16 as=1.1
 * first stage, PMOS pair into diode loads
 XMinref na vref tail tail sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ wide for gm near weak inversion
 XMinfb nb fbin tail tail sky130_fd_pr__pfet_g5v0d10v5 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ matched to the vref side
-XMloada na na vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ diode load; l=4 halves its share of the offset, w=8 keeps na low enough for the pair with no reference
-XMloadb nb nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ matched to the vref side
+XMloada na na vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ diode load; l=3 lowers its share of the offset, and at l=4 A1 woke too slowly for a group on a 1 us edge
+XMloadb nb nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ matched to the vref side
 
 * vout low: vlow rises to vin once the vref side carries under a quarter of its share, about 140 mV of error
 * on vout, and A3 then holds M4 at its floor. Without it an instance whose floor followed a collapsed vout could sit with
 * M1 and M4 both on and take the pair's current (1 ms ramp, ff hot)
-XMlowsense vlow na vss vss sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ copy of the vref side, 5 uA at balance
+XMlowsense vlow na vss vss sky130_fd_pr__nfet_g5v0d10v5 w=6 l=3 ad=1.74 as=1.74 pd=12.58 ps=12.58  $ copy of the vref side, 5 uA at balance
 XMlowth vlow ib vin vin sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1.25 uA threshold
 
 * second stage, drive bounded to 3 times the tail both ways
-XMdown gp nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=4 nf=3 ad=6.96 as=6.96 pd=49.74 ps=49.74  $ pulls gp down, mirror 3 of nb in fingers of the diode's width
-XMturn nc na vss vss sky130_fd_pr__nfet_g5v0d10v5 w=24 l=4 nf=3 ad=6.96 as=6.96 pd=49.74 ps=49.74  $ mirror 3 of na in fingers of the diode's width
-XMturnp nc nc vin vin sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ turns the vref side round to vin; l=4 for matching, as the NMOS mirrors
-XMup gp nc vin vin sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ pulls gp up, matched to the turn-round diode
+XMdown gp nb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=18 l=3 nf=3 ad=5.22 as=5.22 pd=37.74 ps=37.74  $ pulls gp down, mirror 3 of nb in fingers of the diode's width
+XMturn nc na vss vss sky130_fd_pr__nfet_g5v0d10v5 w=18 l=3 nf=3 ad=5.22 as=5.22 pd=37.74 ps=37.74  $ mirror 3 of na in fingers of the diode's width
+XMturnp nc nc vin vin sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ turns the vref side round to vin; l=2 keeps nc fast at power-up
+XMup gp nc vin vin sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ pulls gp up, matched to the turn-round diode
 
 * divider R1 = R2, vout = 2 vref
 XR1 vout fb vss sky130_fd_pr__res_high_po w=1.41 l=381  $ 88 kohm, 10 uA at 1.8 V
