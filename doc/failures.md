@@ -487,7 +487,7 @@ round the extracted core:
 2. The old paths in fingers of w = 4: 12.6 mV and a 1.874 V peak. In weak inversion the wider device gains gm/Id,
    so its current mismatch fell by a quarter, not a half.
 3. A1's diode loads and second-stage mirrors at l = 4: 13.7 mV with the old feed-forward, 64.3 deg of LDO margin at
-   ff_hot. Kept, with the loads at w = 8 (below).
+   ff_hot. Later cut back to l = 3 (below).
 4. A PMOS sense node on 3 pF to ground, the diode's copy into na and the follower's drain into nb, so the rest
    currents enter both sides of the first stage and only the copy has to match: 7.3 mV, then 5.7 mV with a wider
    input pair (58.7 deg of LDO margin, so the pair stayed at w = 40). Without a cascode the copy ran 8.6 % above the
@@ -512,7 +512,14 @@ round the extracted core:
    node, so both change over on one edge. The pair's ramp at ff_cold reads 3.57 mA and its outputs 1.814 and
    1.215 V (nominal), every stability case converges, and the LDO loop keeps 63.2 deg and the shunt loop 60.8 deg
    at ff_hot.
-The feed-forward now weighs 2.1 mV of a predicted 5.6 mV. It cost 1.5 uA of overhead (262.5 uA at tt). The LDO-mode
+10. With attempt 9 and A1's loads and all its second-stage mirrors at l = 4 (loads at w = 8), the clean-clone CI run
+    of commit 3cb9d66 met every Vout row (5.0 and 6.2 mV of sigma at tt) but sharing_peak_1v2 read 1.245 V at ss_hot,
+    over its 1.236 V, and group_peak 17.9 % there (12.87 % before): the larger gates on na, nb and nc slow A1 on the
+    1 us power-up edge. With the PMOS turn-round back at l = 2 the pair read 1.227 V and the group 16.3 % (scratch
+    copies, nominal ss_hot); with every device back at l = 2 the group read 11.1 %, but LDO-mode sigma rose to 8.6 mV
+    at tt. Kept: loads and NMOS mirrors at l = 3 and the turn-round at l = 2, which gave 1.213 V, 13.4 % and 6.1 and
+    7.3 mV of sigma at tt.
+The feed-forward now weighs about 2 mV of Vout's sigma. It cost 1.5 uA of overhead (262.5 uA at tt). The LDO-mode
 line-step peak fell from 1.899 to 1.881 V worst (ss_hot) and its least rose from 1.695 to 1.733 V (ss_cold), because
 the follower now acts on gp directly. The peak stays open, listed.
 

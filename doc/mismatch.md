@@ -39,27 +39,28 @@ and the shift of Vout read from the function bench (3 mA in with 1 mA of load, a
 the schematic cells round the extracted core. Every MOS device and resistor of hs_bias, hs_a1, hs_a3 and hs_sense
 was stepped (hs_core's were not), and the sum of squares predicts the sampled sigma.
 
-| Device, 1 sigma step | Before (commit 564cfa6), shunt / LDO mode (mV) | Now, shunt / LDO mode (mV) |
+| Device, 1 sigma step | Before (commit 564cfa6), shunt / LDO mode (mV) | Now (commit 8ef12c8), shunt / LDO mode (mV) |
 |---|---|---|
 | Feed-forward PMOS diode of the falling path (XMfalldiode, w=1 l=1) | +8.0 / +8.1 | removed |
 | Feed-forward sense diode (XMffdiode) | +6.9 / +7.0 | +1.5 / +1.5 |
 | Feed-forward mirror of the falling path (XMfallmirror) | -4.4 / -4.4 | removed |
 | Feed-forward copy of the rising path (XMrisemirror) | -2.3 / -2.3 | -1.5 / -1.5 |
-| A1's diode loads (XMloadb, XMloada) | -4.3 and +3.6 | -1.8 and +1.8 |
+| A1's diode loads (XMloadb, XMloada) | -4.3 and +3.6 | -2.4 and +2.4 |
 | A1's input pair (XMinfb, XMinref) | -2.7 and +2.7 | -2.7 and +2.7 |
-| A1's NMOS mirrors (XMdown, XMturn) | +2.5 and -2.1 | +1.1 and -1.1 |
-| A1's PMOS turn-round (XMup, XMturnp) | +2.3 and -2.2 | +1.1 and -1.1 |
+| A1's NMOS mirrors (XMdown, XMturn) | +2.5 and -2.1 | +1.4 and -1.4 |
+| A1's PMOS turn-round (XMup, XMturnp) | +2.3 and -2.2 | +2.4 and -2.4 |
 | Divider (XR1, XR2) | +0.8 and -0.8 | +0.8 and -0.8 |
 | Every other device (each) | under 0.13 | under 0.05 |
-| Sum of squares | 14.3 / 14.4 | 5.6 / 5.6 |
+| Sum of squares | 14.3 / 14.4 | 6.8 / 6.8 |
 
 Before, the feed-forward's rest currents entered gp through two unmatched mirrors of unit devices in weak
 inversion, one of them a 1 um2 PMOS, and they gave 11.7 mV of the 14.3. Now the follower's drain pulls gp down
 itself and one wide NMOS copy of the sense diode draws the same current out of nc, so only that pair has to match
-(2.1 mV), and A1's loads and second-stage mirrors at l = 4 carry about half their old weight. The input pair is
-now the largest term. 30 fixed-seed samples of the function bench gave 15.0 mV at tt before, both modes pooled;
-the rows now read 5.0 mV (shunt-LDO) and 6.2 mV (LDO) at tt, 4.8 and 6.1 mV at ff_hot (`signoff sim` of the function
-bench at the committed cells, schematic cells round the extracted core).
+(2.1 mV). A1's loads and NMOS mirrors at l = 3 carry about half their old weight; its PMOS turn-round stays at
+l = 2, because longer gates on na, nb and nc slowed A1 on a group's 1 us power-up edge (design failure notes). The
+input pair and the turn-round are now the largest terms. 30 fixed-seed samples of the function bench gave 15.0 mV at
+tt before, both modes pooled; on commit 8ef12c8 `make mismatch` gives 6.1 mV in shunt-LDO mode and 7.3 mV in LDO
+mode at tt, and 5.8 and 7.0 mV at ff_hot (the results below).
 
 Where the split comes from. signoff samples every device at once, so the contributors were estimated instead
 by widening one device at a time by 1 % (about 1 % more current) and reading the shift of Vin, one instance at 3 mA
@@ -85,12 +86,12 @@ mismatch coefficients.
 
 ## Results
 
-Run of 2026-12-23 on commit a9d3670, on 8 cores. Every figure is from the schematic cells round the extracted core.
+Run of 2026-12-23 on commit 8ef12c8, on 8 cores. Every figure is from the schematic cells round the extracted core.
 
 | Bench | Corner | Samples | Seconds | Figures over the samples (schematic) | Rows (schematic) |
 |---|---|---|---|---|---|
-| sharing | tt | 100 | 792 | ia=0.0027788..0.0032006(sigma 6.32e-05), ib=0.0027962..0.0032181(sigma 6.32e-05), share_max_pct=50.006..53.663(sigma 0.632), va=1.7859..1.8167(sigma 0.00551), vb=1.1844..1.2164(sigma 0.00578), vout_1v8_v=1.7859..1.8167(sigma 0.00551), vout_1v2_v=1.1844..1.2164(sigma 0.00578), peaka=0.0030023..0.0037309(sigma 0.000142), peakb=0.0029323..0.0036967(sigma 0.000172), ramp_peak_ma=2.9323..3.7309(sigma 0.159), peak_1v8_v=1.799..1.8294(sigma 0.00533), peak_1v2_v=1.1977..1.2289(sigma 0.00556) | sharing_split, met on the schematic: 53.6627 % (at most 55) at tt sample 35<br>sharing_ramp, met on the schematic: 3.73086 mA (at most 4) at tt sample 16<br>sharing_vout_1v8, met on the schematic: 1.81668 V (at least 1.746, at most 1.854) at tt sample 64<br>sharing_vout_1v2, met on the schematic: 1.21635 V (at least 1.164, at most 1.236) at tt sample 21<br>sharing_peak_1v8, met on the schematic: 1.81348 V (at least 1.746, at most 1.854) at tt<br>sharing_peak_1v2, met on the schematic: 1.2149 V (at least 1.164, at most 1.236) at tt |
-| sharing | ff_cold | 30 | 225 | ia=0.002853..0.0032053(sigma 7e-05), ib=0.0027919..0.0031442(sigma 7.01e-05), share_max_pct=50.026..53.446(sigma 0.7), va=1.7849..1.8144(sigma 0.00574), vb=1.1865..1.2169(sigma 0.00615), vout_1v8_v=1.785..1.8144(sigma 0.00574), vout_1v2_v=1.1865..1.2169(sigma 0.00615), peaka=0.0031995..0.0038482(sigma 0.000118), peakb=0.0031372..0.0038392(sigma 0.000125), ramp_peak_ma=3.1372..3.8482(sigma 0.122), peak_1v8_v=1.8003..1.8275(sigma 0.00556), peak_1v2_v=1.2002..1.2297(sigma 0.00578) | sharing_split, met on the schematic: 53.4462 % (at most 55) at ff_cold sample 5<br>sharing_ramp, met on the schematic: 3.84816 mA (at most 4) at ff_cold sample 16<br>sharing_vout_1v8, met on the schematic: 1.78495 V (at least 1.746, at most 1.854) at ff_cold sample 8<br>sharing_vout_1v2, met on the schematic: 1.21688 V (at least 1.164, at most 1.236) at ff_cold sample 21<br>sharing_peak_1v8, met on the schematic: 1.81354 V (at least 1.746, at most 1.854) at ff_cold<br>sharing_peak_1v2, met on the schematic: 1.2152 V (at least 1.164, at most 1.236) at ff_cold |
-| function | tt | 30 | 32 | vout_shunt=1.7919..1.8102(sigma 0.00501), vout_ldo=1.7897..1.8113(sigma 0.00619), vout_v=1.7897..1.8113(sigma 0.00561) | function_typ, met on the schematic: 1.80172 V (at least 1.746, at most 1.854) at tt<br>function, met on the schematic: 1.80172 V (at least 1.746, at most 1.854) at tt<br>function_mismatch, met on the schematic: 1.81128 V (at least 1.746, at most 1.854) at tt sample 16<br>function_sigma_shunt, met on the schematic: 0.005005404 V (at most 0.008) at tt, sigma of 30 samples<br>function_sigma_ldo, met on the schematic: 0.006193912 V (at most 0.008) at tt, sigma of 30 samples |
-| function | ff_hot | 30 | 30 | vout_shunt=1.7957..1.8122(sigma 0.0048), vout_ldo=1.7936..1.8166(sigma 0.00614), vout_v=1.7936..1.8166(sigma 0.00566) | function_typ, met on the schematic: 1.80627 V (at least 1.746, at most 1.854) at ff_hot<br>function, met on the schematic: 1.80627 V (at least 1.746, at most 1.854) at ff_hot<br>function_mismatch, met on the schematic: 1.81655 V (at least 1.746, at most 1.854) at ff_hot sample 16<br>function_sigma_shunt, met on the schematic: 0.004804993 V (at most 0.008) at ff_hot, sigma of 30 samples<br>function_sigma_ldo, met on the schematic: 0.006137152 V (at most 0.008) at ff_hot, sigma of 30 samples |
-| ohmic | tt | 30 | 79 | vlevel=2.5194..4.0257(sigma 0.4), ilevel=0.0024971..0.0039963(sigma 0.0005), rin_ohm=751.31..827.69(sigma 10.9) | ohmic, met on the schematic: 785.704 ohm (at least 600, at most 1000) at tt<br>ohmic_mismatch, met on the schematic: 751.311 ohm (at least 600, at most 1000) at tt sample 1 |
+| sharing | tt | 100 | 1035 | ia=0.002779..0.0032006(sigma 6.32e-05), ib=0.0027962..0.003218(sigma 6.32e-05), share_max_pct=50.008..53.66(sigma 0.632), va=1.7815..1.8207(sigma 0.00676), vb=1.183..1.2189(sigma 0.00702), vout_1v8_v=1.7815..1.8207(sigma 0.00676), vout_1v2_v=1.183..1.2188(sigma 0.00702), peaka=0.0030035..0.0037214(sigma 0.000139), peakb=0.0029321..0.0036855(sigma 0.00017), ramp_peak_ma=2.9321..3.7214(sigma 0.156), peak_1v8_v=1.7938..1.831(sigma 0.00654), peak_1v2_v=1.1941..1.2298(sigma 0.00669) | sharing_split, met on the schematic: 53.6602 % (at most 55) at tt sample 35<br>sharing_ramp, met on the schematic: 3.72138 mA (at most 4) at tt sample 16<br>sharing_vout_1v8, met on the schematic: 1.82065 V (at least 1.746, at most 1.854) at tt sample 64<br>sharing_vout_1v2, met on the schematic: 1.21885 V (at least 1.164, at most 1.236) at tt sample 99<br>sharing_peak_1v8, met on the schematic: 1.81122 V (at least 1.746, at most 1.854) at tt<br>sharing_peak_1v2, met on the schematic: 1.21239 V (at least 1.164, at most 1.236) at tt |
+| sharing | ff_cold | 30 | 298 | ia=0.0028532..0.0032053(sigma 7e-05), ib=0.0027919..0.0031441(sigma 7e-05), share_max_pct=50.026..53.447(sigma 0.7), va=1.7802..1.817(sigma 0.00722), vb=1.1834..1.2178(sigma 0.00723), vout_1v8_v=1.7802..1.817(sigma 0.00722), vout_1v2_v=1.1834..1.2178(sigma 0.00723), peaka=0.0032114..0.0038116(sigma 0.00011), peakb=0.0031479..0.0038528(sigma 0.00012), ramp_peak_ma=3.1479..3.8528(sigma 0.115), peak_1v8_v=1.794..1.8273(sigma 0.00692), peak_1v2_v=1.1954..1.2287(sigma 0.00687) | sharing_split, met on the schematic: 53.4468 % (at most 55) at ff_cold sample 5<br>sharing_ramp, met on the schematic: 3.85278 mA (at most 4) at ff_cold sample 14<br>sharing_vout_1v8, met on the schematic: 1.7802 V (at least 1.746, at most 1.854) at ff_cold sample 8<br>sharing_vout_1v2, met on the schematic: 1.21778 V (at least 1.164, at most 1.236) at ff_cold sample 21<br>sharing_peak_1v8, met on the schematic: 1.81125 V (at least 1.746, at most 1.854) at ff_cold<br>sharing_peak_1v2, met on the schematic: 1.21274 V (at least 1.164, at most 1.236) at ff_cold |
+| function | tt | 30 | 37 | vout_shunt=1.7902..1.8135(sigma 0.00613), vout_ldo=1.7877..1.8137(sigma 0.00732), vout_v=1.7877..1.8137(sigma 0.00674) | function_typ, met on the schematic: 1.80171 V (at least 1.746, at most 1.854) at tt<br>function, met on the schematic: 1.80171 V (at least 1.746, at most 1.854) at tt<br>function_mismatch, met on the schematic: 1.81368 V (at least 1.746, at most 1.854) at tt sample 16<br>function_sigma_shunt, met on the schematic: 0.006128949 V (at most 0.008) at tt, sigma of 30 samples<br>function_sigma_ldo, met on the schematic: 0.007321261 V (at most 0.008) at tt, sigma of 30 samples |
+| function | ff_hot | 30 | 37 | vout_shunt=1.7931..1.8142(sigma 0.00576), vout_ldo=1.7924..1.8179(sigma 0.00704), vout_v=1.7924..1.8179(sigma 0.00659) | function_typ, met on the schematic: 1.80531 V (at least 1.746, at most 1.854) at ff_hot<br>function, met on the schematic: 1.80531 V (at least 1.746, at most 1.854) at ff_hot<br>function_mismatch, met on the schematic: 1.81788 V (at least 1.746, at most 1.854) at ff_hot sample 16<br>function_sigma_shunt, met on the schematic: 0.005756516 V (at most 0.008) at ff_hot, sigma of 30 samples<br>function_sigma_ldo, met on the schematic: 0.00704414 V (at most 0.008) at ff_hot, sigma of 30 samples |
+| ohmic | tt | 30 | 109 | vlevel=2.5196..4.0257(sigma 0.4), ilevel=0.0024971..0.0039963(sigma 0.0005), rin_ohm=751.39..827.72(sigma 10.9) | ohmic, met on the schematic: 785.708 ohm (at least 600, at most 1000) at tt<br>ohmic_mismatch, met on the schematic: 751.392 ohm (at least 600, at most 1000) at tt sample 1 |
