@@ -376,3 +376,97 @@ it names another run.
        outputs at tt and ss_hot, so it is not in the cell.
      - belowrange_ripple_light, belowrange_peak, slowramp_output_1v8, slowramp_output_1v2
      - Not met: 0.5 mA ripple 367.9 mV (ff_cold), slow-ramp outputs 1.908 V (ff_cold) and 1.378 V (ff_hot); open, listed
+
+Review of the line feed-forward
+-------------------------------
+
+The line feed-forward held the output through line steps, and A3's degeneration closed the sharing limits at
+depth, but Vout's spread under mismatch doubled. F31 to F35 came from runs of the landed cells, F36 to F40 from
+a reading of the plan's new paragraphs before design work. Each result below is from the clean-clone CI run of
+commit 4a63d63 unless it names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 30 14 16
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+     - Result
+   * - F31
+     - serious
+     - Vout's sigma over 30 fixed-seed samples of the function bench was 15.0 mV at tt (7.8 mV before the
+       feed-forward), and the sharing pair's 1.2 V output spanned 1.1662 to 1.2511 V over 100 samples at tt.
+     - One-device steps of each device's own threshold sigma ranked the feed-forward's two unmatched mirrors
+       first (11.7 mV of 14.3 mV). The follower's drain now pulls gp down itself and one wide copy of the sense
+       diode draws the same current out of nc, so the rest currents meet through one mirror; A1's loads and NMOS
+       mirrors went to l = 3. The ranking is in the mismatch record, ten attempts in the design failure notes.
+     - function_sigma_shunt, function_sigma_ldo, function_mismatch at tt and ff_hot, sharing_vout_1v8 and
+       sharing_vout_1v2 on 8 samples at every corner (own); ``make mismatch``
+     - Met: sigma 6.13 and 7.32 mV at tt, 5.76 and 7.04 mV at ff_hot (shunt-LDO, LDO); function_mismatch 1.788 to 1.812 V; sharing_vout_1v2 1.185 to 1.216 V and sharing_vout_1v8 1.779 to 1.814 V over 8 samples at every corner. ``make mismatch`` on 8ef12c8: the 1.2 V output 1.183 to 1.2189 V over 100 samples at tt
+   * - F32
+     - serious
+     - A member that starts on a fast edge overshoots: group_peak 12.87 % at ss_hot, because M1's hold releases
+       near 1 V of vin before the loops are awake.
+     - M1's hold as a latch set by A1's tail against hs_bias's current and reset only by the re-arm, three
+       recorded attempts (design failure notes). The third met group_peak at every corner but took the sharing
+       ramp to 4.452 mA over 30 samples at ff_cold and made the 0.5 mA floor relax at ss_cold, so it is not in
+       the cell.
+     - group_peak (own), sharing_ramp over 30 samples at ff_cold
+     - Not met: 13.35 % at ss_hot, 1.8 % or less elsewhere; open, listed
+   * - F33
+     - moderate
+     - The pending row ci_time gave a CI time measured with other runs sharing the cores.
+     - The row is removed; the README gives the time of a clean-clone run with nothing else on the machine.
+     - README
+     - Done; this run took 23 min 35 s on an idle machine, over the plan's 20 minutes, listed as ci_time
+   * - F34
+     - moderate
+     - ``make sim`` took 25 min 48 s on a fresh clone, bench after bench with mismatch samples.
+     - One parallel ``signoff sim`` of every bench at tt with no samples; the Makefile makes its virtual
+       environment, and the README opens with ``make sim`` and ``make test``.
+     - ``make sim``
+     - Met: 2 min 38 s on 8 cores (commit 3cb9d66), exit 1 after the table because pending rows miss at tt
+   * - F35
+     - moderate
+     - The mismatch and crossing records and the pending rows that quote them were from commit 8c55ba5.
+     - ``make mismatch`` (now with function at ff_hot too) and ``make crossings`` run on the final cells; every
+       pending row quotes them.
+     - ``doc/mismatch.md``, ``doc/crossings.md``, ``signoff/pending``
+     - Done on commit 8ef12c8: split 53.66 % and ramp 3.721 mA (100 samples, tt), 3.853 mA (30, ff_cold); every crossing row met but the 0.5 mA case
+   * - F36
+     - serious
+     - A release that waits for A3's bias never comes in LDO mode.
+     - The attempts set the hold from A1's tail alone.
+     - function, stability_ldo, psrr, linestep_ldo rows in LDO mode
+     - No release change is in the cell (F32); the LDO-mode rows are met but linestep_ldo_peak, open, listed
+   * - F37
+     - serious
+     - A hold keyed to A1's tail at its value would hold M1 again on the input floor.
+     - Readiness at a quarter of the tail against a mirror of hs_bias's current, reset only by the re-arm.
+     - belowrange, slowramp
+     - Attempt 3 still relaxed at 0.5 mA at ss_cold, because its soft start drew vin under the re-arm threshold
+       (design failure notes); not in the cell
+   * - F38
+     - serious
+     - A release on the armed soft start is still a vin threshold, and a hold above the re-arm threshold would
+       skip the soft start in a dropout.
+     - One signal drives the hold and the soft start's level in the attempts.
+     - startup_dropout_peak
+     - startup_dropout_peak met, 1.812 V worst (ff_hot); no release change is in the cell
+   * - F39
+     - serious
+     - The feed-forward alone cannot bring the sigma to 7 mV, and the plan and the issue gave different budgets.
+     - One budget: 8 mV at tt and ff_hot, the feed-forward at most 3 mV of it in quadrature, aim 6 mV.
+     - function_sigma_shunt, function_sigma_ldo (own); the one-device ranking
+     - Met: 7.32 mV worst (LDO mode, tt); the feed-forward weighs 2.1 mV of a predicted 6.8 mV (one-device ranking on 8ef12c8); the 6 mV aim is met in shunt-LDO mode at ff_hot only, listed
+   * - F40
+     - serious
+     - Longer feed-forward mirrors slow the sense and more rest current costs overhead, and linestep_ldo_peak was
+       already pending.
+     - The share bought with structure: no unmatched pair of mirrors between the rest currents, mirrors kept at
+       l = 1; the line-step bench run with each attempt.
+     - linestep_peak, linestep_least, linestep_ldo_peak, linestep_ldo_least, overhead
+     - Met where it was: linestep_peak 1.813 V worst (ss_hot) and linestep_least 1.777 V least, linestep_ldo_least 1.733 V (ss_cold, 1.695 V before), overhead 262.5 uA. linestep_ldo_peak 1.877 V worst (ss_hot, 1.899 V before), open, listed

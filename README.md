@@ -104,84 +104,85 @@ only, fingers merged) with the other four cells as schematics (transistors, esti
 marks this "extracted core". core_ratio is hs_core's extracted netlist alone. The model rows compare the
 model, whose parameters come from block runs at each corner, with the same extracted-core circuit. The figures are
 taken from `bash .ci/run` (which runs `signoff run` on `signoff/core.toml`, `signoff/crossing.toml` and
-`signoff/humshunt.toml`) with an empty HOME on a clean clone of commit 1a4b502 on 2026-12-23, 39 minutes on 8 cores,
-of which 2006 s were the spec rows of humshunt.toml. That run ended in SIGNOFF FAIL for one reason only: the row
-linestep_vin_move had no reason for a deck that does not use vdd, which commit 7e3cf94 adds without touching a
-cell or bench. The clean-clone CI run of 7e3cf94 (36 minutes, empty HOME) then gave SIGNOFF PASS for core.toml and
-crossing.toml and SIGNOFF OPEN for humshunt.toml with only the pending rows open, and every figure above equal. The range is over the five corners of the specification (tt, ss and ff at -40 and 105 C, resistors and
-capacitors moving with the transistors) and, where the row asks for it, over 8 fixed-seed mismatch samples.
-"Worst" is the value nearest its limit, with the corner or sample where it fell.
+`signoff/humshunt.toml`) with an empty HOME on a clean clone of commit 4a63d63 on 2026-12-23, with nothing else
+running on the 8-core machine: exit 0 in 23 min 35 s, 113 unit tests passed, SIGNOFF PASS for core.toml and
+crossing.toml, and SIGNOFF OPEN for humshunt.toml with only the pending rows open and both circuit faults caught.
+The range is over the five corners of the specification (tt, ss and ff at -40 and 105 C, resistors and capacitors
+moving with the transistors) and, where the row asks for it, over the fixed-seed mismatch samples (8, or 30 for
+the sigma rows). "Worst" is the value nearest its limit, with the corner or sample where it fell.
 
 | Row | Limit | Least to greatest | Worst | Source | Status |
 |---|---|---|---|---|---|
-| function_typ | 1.746 to 1.854 V | 1.802 to 1.803 | 1.803 at tt | extracted core | met |
-| function | 1.746 to 1.854 V | 1.795 to 1.811 | 1.811 at ff_hot | extracted core | met |
-| sharing_split | at most 55 % | 50.00 to 53.67 | 53.67 at ff_cold sample 5 | extracted core | met |
-| sharing_ramp | at most 4.0 mA | 2.936 to 3.761 | 3.761 at ff_cold sample 5 | extracted core | met |
-| output | 1.746 to 1.854 V | 1.795 to 1.808 | 1.808 at ff_hot | extracted core | met |
-| ohmic | 600 to 1000 ohm | 651.2 to 932.5 | 651.2 at ff_cold | extracted core | met |
-| stability_ldo | at least 45 deg | 67.50 to 83.39 | 67.50 at ff_hot | extracted core | met |
-| stability_shunt | at least 45 deg | 63.49 to 106.5 | 63.49 at ff_hot | extracted core | met |
-| startup_settle | at most 50 us | 1.135 to 17.25 | 17.25 at ss_cold | extracted core | met |
-| startup_vin | at most 4.5 V | 2.845 to 3.575 | 3.575 at ss_hot | extracted core | met |
+| function_typ | 1.746 to 1.854 V | 1.801 to 1.802 | 1.802 at tt | extracted core | met |
+| function | 1.746 to 1.854 V | 1.8 to 1.805 | 1.805 at ff_hot | extracted core | met |
+| sharing_split | at most 55 % | 50 to 53.45 | 53.45 at ff_cold sample 5 | extracted core | met |
+| sharing_ramp | at most 4.0 mA | 2.948 to 3.72 | 3.72 at ff_hot sample 3 | extracted core | met |
+| output | 1.746 to 1.854 V | 1.8 to 1.803 | 1.803 at ff_hot | extracted core | met |
+| ohmic | 600 to 1000 ohm | 652.1 to 933.7 | 652.1 at ff_cold | extracted core | met |
+| stability_ldo | at least 45 deg | 66.09 to 82.57 | 66.09 at ff_hot | extracted core | met |
+| stability_shunt | at least 45 deg | 60.12 to 105.6 | 60.12 at ff_hot | extracted core | met |
+| startup_settle | at most 50 us | 1.125 to 17.25 | 17.25 at ss_cold | extracted core | met |
+| startup_vin | at most 4.5 V | 2.826 to 3.555 | 3.555 at ss_hot | extracted core | met |
 | bias_startup | 1.0 to 20 uA | 2.906 to 8.993 | 2.906 at ss_cold | schematic (hs_bias alone) | met |
-| loadstep | at most 150 mV | 3.694 to 34.18 | 34.18 at ss_cold | extracted core | met |
-| overhead | at most 300 uA | 261.0 to 261.0 | 261.0 at tt | extracted core | met |
-| model_vin | at most 50 mV | 1.63 to 8.667 | 8.667 at ff_hot | model from block runs, against the extracted core | met |
-| psrr | at least 40 dB | 51.36 to 58.71 | 51.36 at ff_hot | extracted core | met |
-| drift | at most 100 ppm/C | 2.798 to 14.67 | 14.67 at ss_cold | extracted core | met |
-| sharing_vout_1v8 (own) | 1.746 to 1.854 V | 1.795 to 1.807 | 1.807 at ff_hot | extracted core | met |
-| sharing_vout_1v2 (own) | 1.164 to 1.236 V | 1.195 to 1.207 | 1.207 at ff_hot | extracted core | met |
-| sharing_peak_1v8 (own) | 1.746 to 1.854 V | 1.801 to 1.807 | 1.807 at ff_hot | extracted core | met |
-| sharing_peak_1v2 (own) | 1.164 to 1.236 V | 1.201 to 1.218 | 1.218 at ss_cold | extracted core | met |
-| stability_inner (own) | at least 45 deg | 77.51 to 99.01 | 77.51 at ff_hot | extracted core | met |
-| stability_lift_m4 (own) | at most 20 uA | 5.541 to 13.42 | 13.42 at ff_hot | extracted core | met |
-| stability_lift_current (own) | at least 3 uA | 18.71 to 45.35 | 18.71 at ss_cold | extracted core | met |
-| stability_pull_m4 (own) | at least 2.5 mA | 2.643 to 2.8 | 2.643 at ff_hot | extracted core | met |
-| stability_pull_current (own) | at least 3 uA | 11.43 to 17.34 | 11.43 at ff_hot | extracted core | met |
-| startup_final (own) | 1.746 to 1.854 V | 1.795 to 1.813 | 1.813 at ff_hot | extracted core | met |
-| startup_final_1v2 (own) | 1.164 to 1.236 V | 1.195 to 1.207 | 1.207 at ff_hot | extracted core | met |
-| startup_peak (own) | at most 1.854 V | 1.8 to 1.842 | 1.842 at ff_hot | extracted core | met |
-| startup_overshoot_1v2 (own) | at most 3 % | 2.125e-05 to 1.713 | 1.713 at ss_cold | extracted core | met |
-| startup_dropout_peak (own) | at most 1.854 V | 1.801 to 1.807 | 1.807 at ff_hot | extracted core | met |
+| loadstep | at most 150 mV | 3.499 to 34.6 | 34.6 at ss_cold | extracted core | met |
+| overhead | at most 300 uA | 262.5 | 262.5 at tt | extracted core | met |
+| model_vin | at most 50 mV | 1.974 to 8.203 | 8.203 at ff_hot | model from block runs, against the extracted core | met |
+| sharing_vout_1v8 (own) | 1.746 to 1.854 V | 1.779 to 1.814 | 1.779 at ss_cold sample 8 | extracted core | met |
+| sharing_vout_1v2 (own) | 1.164 to 1.236 V | 1.185 to 1.216 | 1.216 at ff_hot sample 8 | extracted core | met |
+| sharing_peak_1v8 (own) | 1.746 to 1.854 V | 1.809 to 1.813 | 1.813 at ff_hot | extracted core | met |
+| sharing_peak_1v2 (own) | 1.164 to 1.236 V | 1.212 to 1.218 | 1.218 at ss_cold | extracted core | met |
+| stability_inner (own) | at least 45 deg | 77.95 to 99.94 | 77.95 at ff_hot | extracted core | met |
+| stability_lift_m4 (own) | at most 20 uA | 5.484 to 12.52 | 12.52 at ff_hot | extracted core | met |
+| stability_lift_current (own) | at least 3 uA | 18.96 to 47.95 | 18.96 at ss_cold | extracted core | met |
+| stability_pull_m4 (own) | at least 2.5 mA | 2.639 to 2.801 | 2.639 at ff_hot | extracted core | met |
+| stability_pull_current (own) | at least 3 uA | 9.497 to 17.52 | 9.497 at ff_hot | extracted core | met |
+| startup_final (own) | 1.746 to 1.854 V | 1.8 to 1.807 | 1.807 at ff_hot | extracted core | met |
+| startup_final_1v2 (own) | 1.164 to 1.236 V | 1.2 to 1.203 | 1.203 at ff_hot | extracted core | met |
+| startup_peak (own) | at most 1.854 V | 1.808 to 1.837 | 1.837 at ff_hot | extracted core | met |
+| startup_overshoot_1v2 (own) | at most 3 % | 0.8678 to 1.286 | 1.286 at ss_cold | extracted core | met |
+| startup_dropout_peak (own) | at most 1.854 V | 1.81 to 1.812 | 1.812 at ff_hot | extracted core | met |
 | bias_startup_time (own) | at most 20 us | 0.4326 to 9.409 | 9.409 at ff_hot | schematic (hs_bias alone) | met |
-| startup_late_reference (own) | 1.746 to 1.854 V | 1.795 to 1.807 | 1.807 at ff_hot | extracted core | met |
-| model_rin (own) | 600 to 1000 ohm | 655.1 to 896.9 | 655.1 at ff_cold | model from block runs | met |
-| model_reference_vout (own) | 1.746 to 1.854 V | 1.795 to 1.808 | 1.808 at ff_hot | extracted core | met |
+| startup_late_reference (own) | 1.746 to 1.854 V | 1.8 to 1.803 | 1.803 at ff_hot | extracted core | met |
+| model_rin (own) | 600 to 1000 ohm | 655.5 to 896.6 | 655.6 at ff_cold | model from block runs | met |
+| model_reference_vout (own) | 1.746 to 1.854 V | 1.8 to 1.803 | 1.803 at ff_hot | extracted core | met |
 | equaliser_tracking (own) | at most 5 mV | 0.06993 to 1.297 | 1.297 at ss_hot | schematic (hs_sense, core devices copied round it) | met |
-| belowrange_ripple (own) | at most 20 mV | 0 to 0.015 | 0.015 at ss_hot | extracted core | met |
-| belowrange_ripple_light (own) | at most 20 mV | 0.009 to 367.9 | 367.9 at ff_cold | extracted core | missed, pending |
+| belowrange_ripple (own) | at most 20 mV | 0 to 0.012 | 0.012 at ss_hot | extracted core | met |
+| belowrange_ripple_light (own) | at most 20 mV | 8.311 to 390.7 | 390.7 at ff_cold | extracted core | missed, pending |
 | slowramp_peak (own) | at most 4.0 mA | 2.985 to 3.012 | 3.012 at ff_hot | extracted core | met |
-| slowramp_split (own) | at most 55 % | 50.03 to 50.22 | 50.22 at ff_hot | extracted core | met |
-| slowramp_output_1v8 (own) | 1.746 to 1.854 V | 1.796 to 1.908 | 1.908 at ff_cold | extracted core | missed, pending |
-| slowramp_output_1v2 (own) | 1.164 to 1.236 V | 1.206 to 1.378 | 1.378 at ff_hot | extracted core | missed, pending |
-| belowrange_peak (own) | 1.746 to 1.854 V | 1.394 to 1.807 | 1.394 at ss_hot | extracted core | missed, pending |
-| function_mismatch (own) | 1.746 to 1.854 V | 1.776 to 1.831 | 1.831 at tt sample 4 | extracted core | met |
-| ohmic_mismatch (own) | 600 to 1000 ohm | 761.3 to 818.8 | 761.3 at tt sample 5 | extracted core | met |
-| linestep_peak (own) | 1.746 to 1.854 V | 1.803 to 1.816 | 1.816 at ff_hot | extracted core | met |
-| linestep_least (own) | 1.65 to 1.854 V | 1.757 to 1.8 | 1.8 at ff_hot | extracted core | met |
-| linestep_ldo_peak (own) | 1.746 to 1.854 V | 1.869 to 1.899 | 1.899 at ss_hot | extracted core | missed, pending |
-| linestep_ldo_least (own) | 1.65 to 1.854 V | 1.695 to 1.758 | 1.695 at ss_cold | extracted core | met |
-| linestep_vin_move (own) | 0.9 to 1.5 V | 0.9812 to 1.355 (clean-clone CI run of 7e3cf94) | 0.9812 at ff_cold | extracted core | met |
-| group_peak (own) | at most 3 % | 0.03184 to 12.87 | 12.87 at ss_hot | extracted core | missed, pending |
-| group_settled (own) | -3 to 3 % | -0.3965 to 0.5943 | 0.5943 at ff_hot | extracted core | met |
-| group_ramp (own) | at most 4.0 mA | 3.18 to 3.708 | 3.708 at ff_hot | extracted core | met |
+| slowramp_split (own) | at most 55 % | 50.03 to 50.23 | 50.22 at ff_hot | extracted core | met |
+| slowramp_output_1v8 (own) | 1.746 to 1.854 V | 1.81 to 1.93 | 1.93 at ff_cold | extracted core | missed, pending |
+| slowramp_output_1v2 (own) | 1.164 to 1.236 V | 1.206 to 1.465 | 1.465 at ff_hot | extracted core | missed, pending |
+| belowrange_peak (own) | 1.746 to 1.854 V | 1.408 to 1.879 | 1.408 at ss_hot | extracted core | missed, pending |
+| function_mismatch (own) | 1.746 to 1.854 V | 1.788 to 1.812 | 1.788 at tt sample 6 | extracted core | met |
+| function_sigma_shunt (own) | sigma at most 0.008 V | 0.005757 to 0.006129 | 0.006129 at tt, sigma of 30 samples | extracted core | met |
+| function_sigma_ldo (own) | sigma at most 0.008 V | 0.007044 to 0.007321 | 0.007321 at tt, sigma of 30 samples | extracted core | met |
+| ohmic_mismatch (own) | 600 to 1000 ohm | 751.4 to 813.5 | 751.4 at tt sample 1 | extracted core | met |
+| linestep_peak (own) | 1.746 to 1.854 V | 1.805 to 1.813 | 1.813 at ss_hot | extracted core | met |
+| linestep_least (own) | 1.65 to 1.854 V | 1.777 to 1.797 | 1.797 at ff_hot | extracted core | met |
+| linestep_ldo_peak (own) | 1.746 to 1.854 V | 1.845 to 1.877 | 1.876 at ss_hot | extracted core | missed, pending |
+| linestep_ldo_least (own) | 1.65 to 1.854 V | 1.733 to 1.77 | 1.733 at ss_cold | extracted core | met |
+| linestep_vin_move (own) | 0.9 to 1.5 V | 0.9821 to 1.355 | 0.9821 at ff_cold | extracted core | met |
+| group_peak (own) | at most 3 % | 0.5043 to 13.35 | 13.35 at ss_hot | extracted core | missed, pending |
+| group_settled (own) | -3 to 3 % | 0.01556 to 0.2565 | 0.2565 at ff_hot | extracted core | met |
+| group_ramp (own) | at most 4.0 mA | 3.171 to 3.698 | 3.698 at ff_hot | extracted core | met |
 | group_split (own) | at most 40 % | 33.34 to 33.51 | 33.51 at ff_hot | extracted core | met |
 | core_ratio (own) | 199.6 to 200.4 | 200.0 to 200.0 | 200.0 at tt | extracted hs_core | met |
-| ohmic_cold_low (own) | 600 to 1000 ohm | 609.9 to 636.6 | 609.9 at ss_cold_low | extracted core | met |
+| ohmic_cold_low (own) | 600 to 1000 ohm | 611.7 to 637.4 | 611.7 at ss_cold_low | extracted core | met |
+| psrr (stretch) | at least 40 dB | 49.12 to 59.73 | 49.12 at ff_hot | extracted core | met |
+| drift (stretch) | at most 100 ppm/C | 6.18 to 13.54 | 13.54 at ff_cold | extracted core | met |
 
-The stretch row psrr is now met (51.4 dB worst, ff_hot) and drift too (14.7 ppm/C worst, ss_cold); they gate
-nothing. CI took 39 minutes against the plan's 20. A whole-circuit run takes about twice as long as in the previous
-landing's CI (for example 181 s for sharing at tt on a loaded machine), which was not traced to one change, and the
-line-step and group benches are new.
+CI took 23 min 35 s against the plan's 20 minutes, listed as ci_time. The Vout sigma rows run 30 samples of the
+function bench at two corners.
 
-`make mismatch` and `make crossings` were not run again on these cells. Their records in `doc/mismatch.md` and
-`doc/crossings.md` are from commit 8c55ba5, before the feed-forward and A3's degeneration.
+`make mismatch` and `make crossings` were run on commit 8ef12c8, whose cells are those of the CI run, and their
+records are in `doc/mismatch.md` and `doc/crossings.md`. Over 100 samples at tt the split reaches 53.66 % and the
+ramp 3.721 mA, over 30 at ff_cold 53.45 % and 3.853 mA, and the pair's outputs stay within 1.7802 to 1.8207 V and
+1.183 to 1.2189 V. Vout's sigma over 30 samples is 6.1 mV (shunt-LDO) and 7.3 mV (LDO) at tt, 5.8 and 7.0 mV at
+ff_hot, against 15.0 mV before the feed-forward's change. At the four crossings every row holds but the 0.5 mA case
+of belowrange.
 
-The open items, with their reasons, are in `signoff/pending`, which CI prints. The crossings of the
-specification's ranges and the deeper mismatch runs are make targets outside CI, recorded in `doc/crossings.md`
-and `doc/mismatch.md`. The regulator has no logic: `ldo_en` is a static strap, so there is no logic bench, flow or
-logic fault.
+The open items, with their reasons, are in `signoff/pending`, which CI prints. The regulator has no logic:
+`ldo_en` is a static strap, so there is no logic bench, flow or logic fault.
 
 Eight native devices (A3's input, veto and boost pairs, the equaliser's Mq and A1's soft-start track switch) stay;
 three recorded attempts each to replace the first seven missed a row, and the track switch has no gate drive as a thick-oxide

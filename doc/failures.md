@@ -520,7 +520,8 @@ round the extracted core:
     at tt. Kept: loads and NMOS mirrors at l = 3 and the turn-round at l = 2, which gave 1.213 V, 13.4 % and 6.1 and
     7.3 mV of sigma at tt.
 The feed-forward now weighs about 2 mV of Vout's sigma. It cost 1.5 uA of overhead (262.5 uA at tt). The LDO-mode
-line-step peak fell from 1.899 to 1.881 V worst (ss_hot) and its least rose from 1.695 to 1.733 V (ss_cold), because
+line-step peak fell from 1.899 to 1.877 V worst (ss_hot) and its least rose from 1.695 to 1.733 V (ss_cold) in the
+clean-clone CI run of 4a63d63, because
 the follower now acts on gp directly. The peak stays open, listed.
 
 ## A hold released by A1's readiness
