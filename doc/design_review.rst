@@ -470,3 +470,10 @@ commit 4a63d63 unless it names another run.
        l = 1; the line-step bench run with each attempt.
      - linestep_peak, linestep_least, linestep_ldo_peak, linestep_ldo_least, overhead
      - Met where it was: linestep_peak 1.813 V worst (ss_hot) and linestep_least 1.777 V least, linestep_ldo_least 1.733 V (ss_cold, 1.695 V before), overhead 262.5 uA. linestep_ldo_peak 1.877 V worst (ss_hot, 1.899 V before), open, listed
+   * - F41
+     - serious
+     - After about 100 us off, vin near 0.6 V leaves M1's gate unheld near ground: Vout returns at 2.077 V
+       (ff_hot, no load, b9f24b8).
+     - Documents bound the claim to 5 us.
+     - startup_dropout_peak
+     - Open, listed

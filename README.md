@@ -55,8 +55,13 @@ loop backs off. A Vsg + Vgs supply detector in A1 holds M1's gate off and re-arm
 the point where A1 and A3 work. Its diodes are wide, so it conducts under the floor at the slow cold corner. The
 detector alone misses a dropout at the hot corners, so the soft start also follows vout down: while vin sits within
 a |Vtp| of vout and A1 reports vout well low, a native switch ties the soft-start node to the feedback node, and on
-the return the output ramps back up from where it fell. A low-output report holds M4 at the floor of its gate
-(near 10 uA) rather than off, which keeps a light input from swinging the output over 2·Vref.
+the return the output ramps back up from where it fell. That covers a short dropout (startup_dropout_peak turns the
+current off for 5 us). An interruption that leaves vin at about 0.6 V when the current returns is not covered. M1's
+gate is then near ground and not held, and Vout overshoots past 1.854 V on the return. This was seen at ff_hot with
+no load after about 100 us off, with 1 nF and 1 Mohm at the pin (2.077 V, a transient run of the dropout case
+outside the benches on commit b9f24b8, schematic cells round the extracted core, listed as dropout_return_long). A
+low-output report holds M4 at the floor of its gate (near 10 uA) rather than off, which keeps a light input from
+swinging the output over 2·Vref.
 
 ## Ports
 
@@ -77,7 +82,7 @@ working and where it must stay idle.
 
 | Circuit | Cell | Acts in | Shown by | Idle in |
 |---|---|---|---|---|
-| Supply detector and hold of M1's gate | hs_a1 | Vin under about Vsg + Vgs, at power-up and in a dropout | startup_peak, startup_vin | regulation, from the floor up (function, output) |
+| Supply detector and hold of M1's gate | hs_a1 | Vin under about Vsg + Vgs, at power-up and in a short dropout (not once vin has decayed to about 0.6 V) | startup_peak, startup_vin | regulation, from the floor up (function, output) |
 | Soft start, 0.075 V/us | hs_a1 | power-up, after a re-arm | startup_peak, startup_overshoot_1v2 | regulation, once its node is above vref |
 | Soft-start re-arm | hs_a1 | Vin under the detector threshold | startup_dropout_peak | regulation |
 | Soft-start track to fb | hs_a1 | a dropout (vin within a \|Vtp\| of vout) with vout reported low | startup_dropout_peak | an overload (stability_lift_current) and regulation |

@@ -26,8 +26,10 @@ The LDO loop (A1 and the pass device M1) holds vout. M5 copies M1's current at 1
 compared with Iref = (Vin - Vgs6)/R3, and A3 steers the shunt device M4 so that M1 carries 200·Iref. With a
 current source at the input, Vin therefore settles on the line Vin = V0 + Rin·Iin. Below about 2 mA the input
 follows a flatter floor instead, where the instance takes no more than the line's current, and its output stays
-regulated from about 1 mA of input. At 0.5 mA it settles under the band (1.34 to 1.80 V over the corners) but
-never passes 2·Vref + 3 %. The design and its benches are described in the README.
+regulated from about 1 mA of input. At 0.5 mA it settles under the band at most corners, and at ff_hot it peaks at
+1.879 V, over 2·Vref + 3 % (belowrange_peak in the clean-clone CI run of 4a63d63, listed as unmet). At the
+crossings it peaks at up to 1.951 V (sf_cold_high, make crossings on commit 8ef12c8). The design and its benches
+are described in the README.
 
 ## Pins
 
@@ -50,6 +52,9 @@ never passes 2·Vref + 3 %. The design and its benches are described in the READ
 | Reference | 0.6 to 0.9 V, giving 1.2 to 1.8 V out |
 | Temperature | -40 to 105 °C |
 | Process | SKY130 typical, slow and fast corners, with the poly resistors and MIM capacitors at their own corners |
+
+An interruption of the input current that leaves vin at about 0.6 V when the current returns lets Vout overshoot
+past 1.854 V. Only a 5 us dropout is held to that bound (startup_dropout_peak).
 
 The figures below are untrimmed. Every whole-circuit figure comes from the four schematic cells (transistors with
 estimated wire loads) around the drawn power stage hs_core, simulated from its extracted netlist (capacitance
