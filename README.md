@@ -177,8 +177,8 @@ the sigma rows). "Worst" is the value nearest its limit, with the corner or samp
 | drift (stretch) | at most 100 ppm/C | 6.18 to 13.54 | 13.54 at ff_cold | extracted core | met |
 
 CI took 23 min 35 s, 20 min 13 s on commit 30eed2b and 21 min 11 s on commit 28db356 (docs and the pending list
-only since, the same verdicts and figures), against the plan's 20 minutes, listed as ci_time. The Vout sigma rows run 30 samples of the
-function bench at two corners.
+only since, the same verdicts and figures), against the plan's 20 minutes, listed as ci_time. The Vout sigma rows
+run 30 samples of the function bench at two corners.
 
 `make mismatch` and `make crossings` were run on commit 8ef12c8, whose cells are those of the CI run, and their
 records are in `doc/mismatch.md` and `doc/crossings.md`. Over 100 samples at tt the split reaches 53.66 % and the
